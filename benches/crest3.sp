@@ -1,0 +1,18 @@
+KOWTR error on a pulse train of crest factor 3, 20 uA peak
+.param amp=0 freq=16meg tsig=0.3u ten=0.2u fchop=2meg
+.include $ROOT/benches/fixture.inc
+
+* Alternating 20 uA pulses, each 1/18 of the 250 ns period wide with 2 ns edges,
+* give an RMS of 20/3 uA and no mean.
+ipos 0 nsrc pulse(0 20u 0.3u 2n 2n 11.9n 250n)
+ineg 0 nsrc pulse(0 -20u 0.425u 2n 2n 11.9n 250n)
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 20u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata crest3.txt i(vmi) i(vmo)
+.endc
+.end

@@ -1,0 +1,13 @@
+KOWTR error at 16 MHz, 5 uA peak
+.param amp=5u freq=16meg tsig=0.3u ten=0.2u fchop=2meg
+.include $ROOT/benches/fixture.inc
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 20u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata rms16_5u.txt i(vmi) i(vmo)
+.endc
+.end

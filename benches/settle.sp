@@ -1,0 +1,13 @@
+KOWTR settling after enable, 20 uA peak at 16 MHz
+.param amp=20u freq=16meg tsig=0.1u ten=0.2u fchop=2meg
+.include $ROOT/benches/fixture.inc
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 35u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata settle.txt i(vmi) i(vmo)
+.endc
+.end

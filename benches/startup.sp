@@ -1,0 +1,13 @@
+KOWTR loop start-up, input 20 us after enable
+.param amp=20u freq=16meg tsig=20.2u ten=0.2u fchop=2meg
+.include $ROOT/benches/fixture.inc
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 55u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata startup.txt i(vmi) i(vmo)
+.endc
+.end

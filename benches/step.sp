@@ -1,0 +1,16 @@
+KOWTR loop step from 10 to 20 uA peak at 16 MHz
+.param amp=10u freq=16meg tsig=0.3u ten=0.2u fchop=2meg tstep=20.3u
+.include $ROOT/benches/fixture.inc
+
+* second half of the amplitude, in phase with the first
+isig2 0 nsrc sin(0 10u {freq} {tstep})
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 38u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata step.txt i(vmi) i(vmo)
+.endc
+.end

@@ -1,0 +1,59 @@
+KOWTR test mode, sequencer driving the DAC
+* The tester clock runs at 2 MHz and start rises at 2.1 us. The 5 uA code is held
+* from 2.5 to 42.5 us and the 10 uA code from 42.5 to 82.5 us, with flag on their
+* last 10 us. The chop clock comes from the sequencer at 1 MHz.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param ten=0.2u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* REFERENCE
+vref vref 0 {vdd}
+iref refg 0 pwl(0 0 {ten} 0 {ten+2n} 10u)
+xrefd refg refg vref vref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefc ibias refg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TESTER
+ven ens 0 pwl(0 {vdd} {ten} {vdd} {ten+2n} 0)
+rens ens ensr 1k
+xien ensr 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
+vtclk tcs 0 pulse({vdd} 0 0 2n 2n 248n 500n)
+rtclk tcs tcsr 1k
+xitclk tcsr 0 0 vdrv vdrv tclk sky130_fd_sc_hd__inv_1
+vtstart tss 0 pwl(0 {vdd} 2.1u {vdd} 2.102u 0)
+rtstart tss tssr 1k
+xitstart tssr 0 0 vdrv vdrv tstart sky130_fd_sc_hd__inv_1
+
+* SEQUENCER
+.include $ROOT/benches/seq_cosim.inc
+xbte seq_test_en 0 0 vdrv vdrv test_en sky130_fd_sc_hd__buf_2
+xbb0 seq_b0 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_2
+xbb1 seq_b1 0 0 vdrv vdrv b1 sky130_fd_sc_hd__buf_2
+xbpol seq_pol 0 0 vdrv vdrv pol sky130_fd_sc_hd__buf_2
+xbchop seq_chop_clk 0 0 vdrv vdrv chop_clk sky130_fd_sc_hd__buf_2
+
+* INPUT PIN, oscillator replica idle
+rsrc nsrc 0 1meg
+csrc nsrc 0 0.1p
+vmi nsrc iin 0
+
+* OUTPUT LOAD
+vmo iout nload 0
+xload nload nload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CONVERTER
+.include $ROOT/ip/kowtr.spice
+xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
+
+.control
+save i(vmi) i(vmo) v(test_en)
+tran 0.5n 84u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata testmode.txt i(vmi) i(vmo) v(test_en)
+.endc
+.end
