@@ -29,7 +29,7 @@ xi4 lor 0 0 vdrv vdrv ph2b sky130_fd_sc_hd__inv_1
 * INPUT STEP
 ix 0 sb pwl(0 -10u 1u -10u 1.002u -30u)
 
-xsq vdd 0 ga gb os gq sa sb vbn vbp ph1 ph1b ph2 ph2b kowtr_squarer
+xsq vdd 0 ga gb os gq sa sb vbn vbp vdd 0 ph1 ph1b ph2 ph2b kowtr_squarer
 
 * FILTER-LIKE LOAD
 xqc nq gq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,10 +3,10 @@
 * Leaf blocks and the estimated wire loads between them. The loads are placed as
 * plain capacitors because they stand for routing, not for devices.
 
-xbias vdd vss ibias en vbn vbp vcp kowtr_bias
+xbias vdd vss ibias en enb vbn vbp vcp kowtr_bias
 xclk vdd vss chop_clk en ph1 ph1b ph2 ph2b r0 r0b r1 r1b r2 r2b kowtr_clkgen
-xin vdd vss iin sb vbn r0 r0b r1 r1b r2 r2b kowtr_input
-xsq vdd vss ga gb os gq sa sb vbn vbp ph1 ph1b ph2 ph2b kowtr_squarer
+xin vdd vss iin sb vbn enb r0 r0b r1 r1b r2 r2b kowtr_input
+xsq vdd vss ga gb os gq sa sb vbn vbp en enb ph1 ph1b ph2 ph2b kowtr_squarer
 xlpf vdd vss gq vf kowtr_lpf
 xfb vdd vf ga gb os gout ph1 ph1b ph2 ph2b kowtr_fbmirror
 xout vdd vss vf gout iout en vbn vcp kowtr_output

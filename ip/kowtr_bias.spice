@@ -1,4 +1,4 @@
-.subckt kowtr_bias vdd vss ibias en vbn vbp vcp
+.subckt kowtr_bias vdd vss ibias en enb vbn vbp vcp
 * BIAS
 * vbn sets 5 uA in NU (nfet_01v8 w=2 l=2), vbp sets 5 uA in PU (pfet_01v8 w=4 l=2)
 

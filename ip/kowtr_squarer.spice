@@ -1,4 +1,4 @@
-.subckt kowtr_squarer vdd vss ga gb os gq sa sb vbn vbp ph1 ph1b ph2 ph2b
+.subckt kowtr_squarer vdd vss ga gb os gq sa sb vbn vbp en enb ph1 ph1b ph2 ph2b
 * SQUARER
 * Up-down loop: ml1 (ga, sa) and ml2 (gb, sb) against ml3 (gb, sa) and ml4 (ga, sb).
 * Phase 1 makes ml1 and ml2 the IB diodes, phase 2 makes ml3 and ml4 the diodes.
@@ -55,4 +55,13 @@ xmq7 os gq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmq8 os gq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlsf vdd os gq vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets os near ga at the 20 uA point
 xlsb gq vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA follower bias
+
+* power-down clamps, isq diode and sinks off
+xpdq gq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpdk df enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* feedforward across the follower
+* Without it the follower pole and os form a 250 MHz pair with a damping near 0.2,
+* and isq rings to twice its step. 800 fF lets gq follow os directly at that frequency.
+xcff os gq sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends kowtr_squarer
