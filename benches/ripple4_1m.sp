@@ -1,0 +1,13 @@
+KOWTR output ripple at 4 MHz, 20 uA peak, chop clock at 1 MHz
+.param amp=20u freq=4meg tsig=0.3u ten=0.2u fchop=1meg
+.include $ROOT/benches/fixture.inc
+
+.control
+save i(vmi) i(vmo)
+tran 0.4n 20u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata ripple4_1m.txt i(vmi) i(vmo)
+.endc
+.end

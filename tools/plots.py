@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+MICRO = 1e6
+
+# PLOTS: bench, waveform file, column, title
+PLOTS = [
+    ("settle", "settle.txt", "i(vmo)", "Output after enable, 20 uA peak at 16 MHz"),
+    ("startup", "startup.txt", "i(vmo)", "Output, 20 uA peak at 16 MHz from 20.2 us"),
+    ("step", "step.txt", "i(vmo)", "Output, input step from 10 to 20 uA peak at 20.3 us"),
+    ("testmode", "testmode.txt", "i(vmo)", "Test mode, 5 uA then 10 uA code"),
+]
+
+
+def load(path, column):
+    with open(path) as handle:
+        header = handle.readline().split()
+    if column not in header:
+        raise SystemExit(f"plots: {path} has no column {column}")
+    data = np.loadtxt(path, skiprows=1)
+    return data[:, 0], data[:, header.index(column)]
+
+
+def smooth(time, values, width):
+    # moving mean on a uniform grid, one chop pattern wide
+    grid = np.arange(time[0] + width, time[-1], width / 20)
+    primitive = np.concatenate(([0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    return grid, (np.interp(grid, time, primitive) - np.interp(grid - width, time, primitive)) / width
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots from the benches' tt runs.")
+    parser.add_argument("--runs", default="build/signoff", help="folder holding kowtr.sim.BENCH runs")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+
+    for bench, name, column, title in PLOTS:
+        path = Path(args.runs) / f"kowtr.sim.{bench}" / "spec" / bench / "tt" / name
+        if not path.is_file():
+            print(f"plots: missing {path}, run make {bench} first", file=sys.stderr)
+            return 1
+        time, values = load(path, column)
+        width = 3e-6 if bench == "testmode" else 1.5e-6
+        grid, mean = smooth(time, values, width)
+
+        figure, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
+        axis.plot(time * MICRO, values * MICRO, color="0.75", linewidth=0.4, label="iout")
+        axis.plot(grid * MICRO, mean * MICRO, color="C0", linewidth=1.2, label=f"mean over {width * MICRO:g} us")
+        axis.set_xlabel("time (us)")
+        axis.set_ylabel("current (uA)")
+        axis.set_title(title, fontsize=9)
+        axis.legend(fontsize=7, loc="lower right")
+        axis.grid(alpha=0.3)
+        figure.text(0.01, 0.01, f"schematic, tt, bench {bench}; made by tools/plots.py", fontsize=6, color="0.4")
+        figure.tight_layout()
+        figure.savefig(Path(args.out) / f"{bench}.png")
+        plt.close(figure)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
