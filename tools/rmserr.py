@@ -179,14 +179,18 @@ def measure_ripple(args):
     ]
 
 
+def mean_before(time, values, end, length):
+    return mean(time, values, *bounds(time, end - length, end))
+
+
 def measure_settle(args):
     if not args.at < args.end:
         raise MeasureError(f"--at {args.at:g} s must be before --end {args.end:g} s")
     time, columns = load(args.file, [args.output])
     values = columns[args.output]
     length = window_length(args.period, args.span)
-    early = mean(time, values, *bounds(time, args.at - length, args.at))
-    final = nonzero(mean(time, values, *bounds(time, args.end - length, args.end)), "final mean output")
+    early = mean_before(time, values, args.at, length)
+    final = nonzero(mean_before(time, values, args.end, length), "final mean output")
     return [
         ("err_pct", 100 * (early / final - 1)),
         ("mean_at_ua", early * MICRO),
@@ -199,7 +203,7 @@ def measure_compare(args):
     means = []
     for path in (args.file, args.against):
         time, columns = load(path, [args.output])
-        means.append(mean(time, columns[args.output], *bounds(time, args.end - length, args.end)))
+        means.append(mean_before(time, columns[args.output], args.end, length))
     reference = nonzero(means[1], "reference mean output")
     return [
         ("dev_pct", 100 * (means[0] / reference - 1)),
