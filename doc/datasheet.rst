@@ -66,17 +66,49 @@ Blocks
 Results
 -------
 
-Figures come from the schematic with estimated wire loads. Each names the bench
-that made it, run by ``make BENCH CORNER=...`` (``signoff sim``, no mismatch
-samples) unless the line says otherwise.
+The figure of every row at every corner is in the table of the README, from
+one whole sign-off run on the schematic. The block runs below come from
+``make law``, ``make pinz`` and ``make sqpole`` (plain ngspice, schematic, at the
+corner each names).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Figure
+     - Budget
+   * - Loop DC law, mean isq over a sine against X^2/(8*IB)
+     - tt
+     - +1.1 % at 20 uA, +15.6 % at 10 uA, +33 % at 5 uA peak
+     - law error of the plan, 0.3 % at 20 uA
+   * - Loop DC law, test-mode squares
+     - tt
+     - +24 % at the 5 uA code, +6.4 % at the 10 uA code
+     - ratio 2.00 within 4 %
+   * - Input pin impedance at 24 MHz, trough of a 20 uA peak
+     - ss_hot
+     - 7.8 kohm
+     - below 5 kohm
+   * - Input pole (pin to sb), trough of a 20 uA peak
+     - ss_hot
+     - 104 MHz
+     - above 250 MHz
+   * - Squarer signal-node pole, 20 uA point
+     - ss_hot
+     - 136 MHz, 8.1 % small-signal loss at 24 MHz
+     - above 140 MHz
+   * - Supply current, enabled, 20 uA at 16 MHz
+     - tt
+     - 211 uA (bench supply, sign-off run)
+     - 250 uA
 
 Plots
 -----
 
 The plots are made by ``tools/plots.py`` from the tt runs of the benches named
-under each (schematic).
+on each (schematic, ``make settle startup step testmode``, before the rotation of
+the clock generator was made self-correcting).
 
 .. image:: plots/settle.png
 
@@ -89,6 +121,8 @@ under each (schematic).
 Known limits of this cut
 ------------------------
 
+- At ss_cold the loop gates run out of headroom at the 20 uA peak and the
+  output reads 30 % low.
 - The output reads 1.8 to 2.5 uA with no input at tt. A DC offset of X of one to
   two microamps at the loop comes from the input copies sitting further from the
   rail than the diode unit, and squaring turns it into output. This dominates the

@@ -23,8 +23,8 @@ targets kept outside CI.
      - breaks two rows
      - Loop chopped by drain-side role exchange, offset units chopped on the same
        phases, loop devices small (2 x 1.4 um).
-     - ``flat_24m_vs_4m`` (-0.27 % at tt), ``err_16m_20u_mismatch`` (10 samples
-       spread from -9.4 to +12.1 %, unmet), run ``make sqpole`` (136 MHz at
+     - ``flat_24m_vs_4m`` (-2.1 to +4.2 % over the corners, met), ``err_16m_20u_mismatch`` (10 samples
+       spread from -13.8 to +14.2 %, unmet), run ``make sqpole`` (136 MHz at
        ss_hot against 140 MHz, 8.1 % small-signal loss at 24 MHz, unmet).
    * - Input mirror pole and the missing Kin term: 0.2 pF and an 8 uA trough put
        the input pole near 136 MHz.
@@ -37,28 +37,28 @@ targets kept outside CI.
        no room for the worst of ten samples.
      - breaks a row
      - Budget 0.4 % random after chopping and 1.5 % systematic at tt.
-     - ``err_16m_20u_tt`` (-0.76 %, met), ``err_16m_20u_mismatch`` (unmet, see
+     - ``err_16m_20u_tt`` (-1.05 %, met), ``err_16m_20u_mismatch`` (unmet, see
        above), ``test_ratio_mismatch``.
    * - Power-down current counts a live reference.
      - breaks a row or hides leakage
      - The bench reference is a pfet copy from the measured vdd gated by en, with
        no series switch against a live source.
-     - ``idd_off_85c``, every process corner at 85 C.
+     - ``idd_off_85c`` (0.005 to 0.15 uA at 85 C, met).
    * - Wake-up and start-up too slow: an overloaded squarer returns at most 2*IB.
      - breaks two rows
      - The squarer rectifies in overload because the sink copy on sb forces
        I4 - I3 = X. A floor detector pulls vf down with 15 uA while IF is under
        about 30 nA, which precharges vf after enable and holds the loop out of its
        zero state.
-     - ``settle_20us`` (0.0001 % at tt, met), ``startup``.
+     - ``settle_20us`` and ``startup`` (both within 0.02 % at every corner, met).
    * - Moderate inversion breaks the square law at the 5 uA point.
      - breaks two rows
      - Loop sized for the headroom at 1.8 V (W/L 1.4). The law error at low levels
        is dominated by the sum node sitting 0.3 V above the diode gates when isq
        is small, not by the inversion level.
      - run ``make law`` (+1.1 % at 20 uA, +15.6 % at 10 uA, +33 % at 5 uA on isq;
-       +24 % and +6.4 % on the 5 and 10 uA squares), ``err_16m_5u`` (+15.3 %,
-       unmet), ``test_ratio``.
+       +24 % and +6.4 % on the 5 and 10 uA squares), ``err_16m_5u`` (+18.3 % at tt,
+       -47 to +42.5 % over the corners, unmet), ``test_ratio`` (1.60 to 1.81, unmet).
    * - Output headroom: a pfet diode load leaves iout too low at ss_cold.
      - breaks every row at ss_cold
      - F is a pfet diode, IB and iout are sourced from vdd, iout drives the
@@ -71,25 +71,28 @@ targets kept outside CI.
        mismatch (the copies sit 0.25 V above the diode's drain voltage), worth
        several percent at 5 uA. A servo that nulls the mean of X is the planned
        fix.
-     - Project row ``err_16m_5u_mismatch`` (pending), ``err_16m_5u``.
+     - Project row ``err_16m_5u_mismatch`` (+2.6 to +52.8 % over 4 samples,
+       unmet), ``err_16m_5u``.
    * - Second reading, case 2: the headroom budget used the gate-source drop at
        IB, not at the signal peak.
      - breaks rows at ss_cold
      - Confirmed on the schematic. Sources at 0.46 V, gates reach 1.6 V at the
        20 uA peak at tt, which leaves 0.2 V for the IB units. The flipped
        follower on sa and the level-shifted isq diode were added for it.
-     - Every row at ss_cold.
+     - Every row at ss_cold (``err_16m_20u`` reads -29.7 % there, unmet).
    * - Second reading, case 3: chop ripple at a 1 MHz chop clock exceeds 2 %, and
        the ripple row runs without mismatch.
      - breaks a row
      - Not fixed yet.
-     - Project row ``ripple_4m_chop1m_mismatch`` (pending).
+     - Project row ``ripple_4m_chop1m_mismatch`` (3.2 to 6.7 % over 4 samples,
+       unmet).
    * - Crest factor 3 cannot pass at r = 2, whose limit is 2.
      - stretch only
      - A crest-factor mode with a larger r, after the specification is met.
-     - ``crest3_tt`` (stretch, printed).
+     - ``crest3_tt`` (+2.6 % at tt, stretch, printed). The rectifying overload
+       of the squarer keeps the error small despite the limit.
    * - The squarer's own stability was shown nowhere.
      - unshown
      - Added the ``squarer_step`` row. The sum-node follower rang at 250 MHz with
        a damping near 0.2 until an 800 fF feedforward capacitor was added.
-     - ``squarer_step`` (1.3 % at tt, met).
+     - ``squarer_step`` (0 to 3.7 % over the corners, met).

@@ -76,9 +76,13 @@ Latched state without a diode unit
 
 A transient with a 1 ns maximum step settled at 30 uA instead of 14. The
 rotation had stopped with no unit in the diode role. All three input units then
-copy into sb, which rises to the rail, and the loop holds there. The rotation is
-being made self-correcting so that any illegal state returns to one rotating
-one-hot within three edges.
+copy into sb, which rises to the rail, and the loop holds there. The clock
+generator's own bench showed the ring of three double-edge flip-flops dropping
+its token at a 1 ns step, through a fight at the output select and a short hold
+margin. The first flip-flop now loads NOR of the other two, each latch drives the
+select through its own inverter, and the ring is delayed by long-L inverters.
+Every illegal state returns to one rotating token within two edges at both time
+steps and at every corner.
 
 Coherent chop residue at 4 MHz
 ------------------------------

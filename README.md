@@ -27,29 +27,34 @@ and cap_mim_m3_1, one leaf block a file in `ip/`.
 
 ## Results
 
-Figures come from the schematic with estimated wire loads at tt (1.8 V, 27 C).
-Each was made by `make BENCH`, which runs `signoff sim signoff/kowtr.toml BENCH
---corner tt --samples 0`. No block is drawn yet, so there is no extracted figure.
+Figures come from the schematic with estimated wire loads, from one whole
+`signoff run` (the CI run) at commit dee23f6. The rotation of the clock generator
+was made self-correcting after it, and `make rms16` then gave -1.47 % at tt and
+`make flat CORNER=ss_cold` gave +4.27 %. No block is drawn yet, so there is no
+extracted figure.
 
-| Row | Figure | Limit | Status at tt |
-|---|---|---|---|
-| err_16m_20u_tt | -0.76 % | within 2 % | met |
-| err_16m_5u | +18.3 % | within 6 % | unmet |
-| flat_24m_vs_4m | -0.27 % | within 5 % | met |
-| ripple_4m | 1.73 % | below 2 % | met |
-| settle_20us | 0.0001 % | within 2 % | met |
-| startup | -0.0008 % | within 2 % | met |
-| loop_overshoot | 0 % | below 5 % | met |
-| squarer_step | 1.3 % | below 10 % | met |
-| test_ratio | 1.73 | 2.00 within 4 % | unmet |
-| idd_on | 211 uA | below 250 uA | met |
-| idd_off_85c | 0.033 uA | below 1 uA | met |
-| err_16m_20u_mismatch | -9.4 to +12.1 % over 10 samples | within 4 % | unmet |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 | met |
+| Row | tt | ff_hot | ss_hot | ss_cold | Limit | Status |
+|---|---|---|---|---|---|---|
+| err_16m_20u_tt | -1.05 % | | | | within 2 % at tt | met |
+| err_16m_20u | -1.05 % | +5.32 % | -5.66 % | -29.7 % | within 4 % | unmet |
+| err_16m_20u_mismatch | -13.8 to +14.2 % (10 samples) | | | | within 4 % | unmet |
+| err_16m_5u | +18.3 % | +42.5 % | +6.86 % | -47.0 % | within 6 % | unmet |
+| flat_24m_vs_4m | -0.27 % | -0.65 % | -2.11 % | +4.23 % | within 5 % | met |
+| ripple_4m | 1.73 % | 1.83 % | 1.68 % | 3.06 % | below 2 % | unmet |
+| settle_20us | 0.0001 % | -0.013 % | -0.008 % | -0.002 % | within 2 % | met |
+| startup | -0.0008 % | -0.0002 % | -0.002 % | -0.004 % | within 2 % | met |
+| loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
+| squarer_step | 1.33 % | 3.66 % | 0 % | 0.91 % | below 10 % | met |
+| test_ratio | 1.73 | 1.60 | 1.71 | 1.81 | 2.00 within 4 % | unmet |
+| test_ratio_mismatch | 1.65 to 1.77 (6 samples) | | | | 2.00 within 4 % | unmet |
+| idd_on | 211 uA | | | | below 250 uA at tt | met |
+| idd_off_85c | 0.033 uA | 0.152 uA | 0.005 uA | 0.005 uA | below 1 uA at 85 C | met |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | | | | 0 | met |
+| crest3_tt (stretch) | +2.62 % | | | | within 5 % | printed |
 
-Every row is judged at every corner by sign-off. `signoff/pending` lists each row
-and part that is not met or not built yet, with its figure and reason, and CI
-prints it. The corner figures are in `doc/datasheet.rst`.
+`signoff/pending` lists every row and part that is not met or not built yet,
+with its figure and reason, and CI prints it. Until it is empty the verdict is
+SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Pins
 
