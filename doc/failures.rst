@@ -53,7 +53,7 @@ Loop law low at the peaks
 With W/L = 1 the loop gave 5 % less isq than the square law at a 40 uA peak,
 from mobility degradation at 0.6 V overdrive, and the converter read -5.4 %
 with chopping held. W/L = 1.4 brought the 16 MHz error to -0.3 % in the first
-full run and -0.76 % through sign-off.
+full run, -1.05 % in the whole sign-off run and -1.47 % after the rotation fix.
 
 Squarer ringing
 ---------------
@@ -96,7 +96,7 @@ row reads -0.27 %, but the residue is not understood yet.
 Error at low levels
 -------------------
 
-``err_16m_5u`` reads +15.3 % and the loop's DC law is +33 % at the 5 uA point.
+``err_16m_5u`` reads +18.3 % at tt and the loop's DC law is +33 % at the 5 uA point.
 When isq is small the isq units run toward their threshold, and os rises 0.3 V
 above the diode gates, so the signal devices carry more than the bias devices
 for the same gate drive. The offset is about 0.04 to 0.08 IB. A standing current
