@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-MICRO = 1e6
+from rmserr import MICRO, MeasureError, load, primitive
 
 # PLOTS: bench, waveform file, column, title
 PLOTS = [
@@ -19,20 +19,10 @@ PLOTS = [
 ]
 
 
-def load(path, column):
-    with open(path) as handle:
-        header = handle.readline().split()
-    if column not in header:
-        raise SystemExit(f"plots: {path} has no column {column}")
-    data = np.loadtxt(path, skiprows=1)
-    return data[:, 0], data[:, header.index(column)]
-
-
 def smooth(time, values, width):
     # moving mean on a uniform grid, one chop pattern wide
     grid = np.arange(time[0] + width, time[-1], width / 20)
-    primitive = np.concatenate(([0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
-    return grid, (np.interp(grid, time, primitive) - np.interp(grid - width, time, primitive)) / width
+    return grid, (primitive(time, values, grid) - primitive(time, values, grid - width)) / width
 
 
 def main():
@@ -47,7 +37,12 @@ def main():
         if not path.is_file():
             print(f"plots: missing {path}, run make {bench} first", file=sys.stderr)
             return 1
-        time, values = load(path, column)
+        try:
+            time, columns = load(path, [column])
+        except MeasureError as error:
+            print(f"plots: {error}", file=sys.stderr)
+            return 1
+        values = columns[column]
         width = 3e-6 if bench == "testmode" else 1.5e-6
         grid, mean = smooth(time, values, width)
 
