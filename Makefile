@@ -4,9 +4,10 @@ CONFIG  ?= signoff/kowtr.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqstep testmode supply crest3
-RUNS    := law pinz sqpole
+BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+SEED    ?= 0
 
-.PHONY: all test signoff pending seq-image seq-bench seq-figures seq-synth $(BENCHES) $(RUNS) clean
+.PHONY: all pydeps test signoff pending seq-image seq-bench seq-figures seq-synth $(BENCHES) $(BLOCKS) clean
 
 all: seq-image
 
@@ -33,8 +34,13 @@ seq-figures: build/seq/tb_kowtr_seq.vvp
 seq-synth:
 	yosys -q -p 'read_slang rtl/kowtr_seq.sv; synth -top kowtr_seq; stat'
 
+# PYTHON PACKAGES
+# Installed only when missing, so a fresh machine needs nothing beyond the README.
+pydeps:
+	@$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || $(PYTHON) -m pip install -q numpy pytest
+
 # TESTS
-test: seq-bench
+test: pydeps seq-bench
 	HOME=$${HOME:-/tmp} PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q tests
 
 # SIGN-OFF
@@ -48,12 +54,19 @@ pending:
 	@cat signoff/pending
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): seq-image
+$(BENCHES): pydeps seq-image
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# DESIGN REVIEW RUNS, outside CI, each at the corner its deck names
-$(RUNS):
-	ngspice -b benches/review/$@.sp | grep -E '^[a-z0-9_]+ = '
+# BLOCK BENCHES, one leaf at one corner, outside CI (SEED=n draws mismatch sample n)
+$(BLOCKS):
+	@mkdir -p build/blocks/$@/$(CORNER)_$(SEED)
+	@$(PYTHON) tools/corner.py $(CORNER) $(SEED) > build/blocks/$@/$(CORNER)_$(SEED)/corner.inc
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/blocks/$@/$(CORNER)_$(SEED)/.spiceinit
+	@cd build/blocks/$@/$(CORNER)_$(SEED) && CORNER_INC=$$PWD/corner.inc ROOT=$(CURDIR) \
+	  ngspice -b $(CURDIR)/benches/blocks/$@.sp > run.log 2>&1; status=$$?; \
+	  grep -E '^[a-z0-9_]+ = ' run.log; \
+	  if [ $$status -ne 0 ] || grep -qiE '^(error|fatal)|simulation interrupted|timestep too small' run.log; then \
+	    echo "$@ at $(CORNER): ngspice failed, see build/blocks/$@/$(CORNER)_$(SEED)/run.log" >&2; exit 1; fi
 
 clean:
 	rm -rf build

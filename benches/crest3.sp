@@ -4,15 +4,15 @@ KOWTR error on a pulse train of crest factor 3, 20 uA peak
 
 * Alternating 20 uA pulses, each 1/18 of the 250 ns period wide with 2 ns edges,
 * give an RMS of 20/3 uA and no mean.
-ipos 0 nsrc pulse(0 20u 0.3u 2n 2n 11.9n 250n)
-ineg 0 nsrc pulse(0 -20u 0.425u 2n 2n 11.9n 250n)
+ipos 0 nsig pulse(0 20u 0.3u 2n 2n 11.9n 250n)
+ineg 0 nsig pulse(0 -20u 0.425u 2n 2n 11.9n 250n)
 
 .control
-save i(vmi) i(vmo)
-tran 0.4n 20u
+save i(vms) i(vmi) i(vmo)
+tran 1n 20u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata crest3.txt i(vmi) i(vmo)
+wrdata crest3.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

@@ -32,7 +32,10 @@ xib1 stsr 0 0 vdrv vdrv b1 sky130_fd_sc_hd__inv_1
 xipol stsr 0 0 vdrv vdrv pol sky130_fd_sc_hd__inv_1
 
 * INPUT SOURCE
-isig 0 nsrc sin(0 {amp} {freq} {tsig})
+* vms meters the ideal source's own current ahead of its 1 Mohm and 0.1 pF. Errors
+* are taken against it. vmi meters the pin, which also carries the converter's kickback.
+isig 0 nsig sin(0 {amp} {freq} {tsig})
+vms nsig nsrc 0
 rsrc nsrc 0 1meg
 csrc nsrc 0 0.1p
 vmi nsrc iin 0

@@ -3,15 +3,15 @@ KOWTR output at 24 MHz against 4 MHz, 20 uA peak
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 0.4n 20u
-wrdata flat24.txt i(vmi) i(vmo)
+tran 1n 20u
+wrdata flat24.txt i(vms) i(vmi) i(vmo)
 alterparam freq=4meg
 reset
-tran 0.4n 20u
-wrdata flat4.txt i(vmi) i(vmo)
+tran 1n 20u
+wrdata flat4.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

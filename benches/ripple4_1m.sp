@@ -3,11 +3,11 @@ KOWTR output ripple at 4 MHz, 20 uA peak, chop clock at 1 MHz
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vmi) i(vmo)
-tran 0.4n 20u
+save i(vms) i(vmi) i(vmo)
+tran 1n 20u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ripple4_1m.txt i(vmi) i(vmo)
+wrdata ripple4_1m.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

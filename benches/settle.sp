@@ -3,11 +3,11 @@ KOWTR settling after enable, 20 uA peak at 16 MHz
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vmi) i(vmo)
-tran 0.4n 35u
+save i(vms) i(vmi) i(vmo)
+tran 1n 35u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata settle.txt i(vmi) i(vmo)
+wrdata settle.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

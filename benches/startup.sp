@@ -3,11 +3,11 @@ KOWTR loop start-up, input 20 us after enable
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vmi) i(vmo)
-tran 0.4n 55u
+save i(vms) i(vmi) i(vmo)
+tran 1n 55u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata startup.txt i(vmi) i(vmo)
+wrdata startup.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

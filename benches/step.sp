@@ -3,14 +3,14 @@ KOWTR loop step from 10 to 20 uA peak at 16 MHz
 .include $ROOT/benches/fixture.inc
 
 * second half of the amplitude, in phase with the first
-isig2 0 nsrc sin(0 10u {freq} {tstep})
+isig2 0 nsig sin(0 10u {freq} {tstep})
 
 .control
-save i(vmi) i(vmo)
-tran 0.4n 38u
+save i(vms) i(vmi) i(vmo)
+tran 1n 38u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata step.txt i(vmi) i(vmo)
+wrdata step.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

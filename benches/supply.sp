@@ -4,7 +4,7 @@ KOWTR supply current, enabled at 20 uA peak and powered down
 
 .control
 save i(vdd)
-tran 0.4n 20u
+tran 1n 20u
 meas tran idd_on avg i(vdd) from=12.5u to=20u
 let idd_on_ua = -idd_on*1e6
 print idd_on_ua

@@ -50,7 +50,7 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
 .control
 save i(vmi) i(vmo) v(test_en)
-tran 0.5n 84u
+tran 1n 84u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -182,6 +182,56 @@ def test_error_negative_output_is_reported(tmp_path):
     assert err == pytest.approx(-200.0, abs=0.1)
 
 
+# SOURCE AGAINST PIN
+
+def pin_file(tmp_path, source_gain=1.0):
+    time = grid(CYCLES * PERIOD, CYCLES * 400)
+    source = sine(time)
+    exact = PEAK / math.sqrt(2)
+    output = exact * (1 + 0.02 * np.sin(2 * np.pi * time / PERIOD + 1.1))
+    # kickback spikes, a DC drawn by the source resistance, and a step-to-step alternation
+    spikes = np.where(np.abs(np.sin(2 * np.pi * time / (PERIOD / 4))) > 0.999, 40e-6, 0.0)
+    alternation = 1.7e-6 * (-1.0) ** np.arange(time.size)
+    pin = source - 0.7e-6 + spikes + alternation
+    columns = {"i(vms)": source_gain * source, "i(vmi)": pin, "i(vmo)": output}
+    return write(tmp_path / "pin.txt", time, columns), exact
+
+
+def error_with_pin(path):
+    return run("error", path, "--in", "i(vms)", "--pin", "i(vmi)", "--out", "i(vmo)",
+               "--period", PERIOD, "--end", END, "--span", SPAN)
+
+
+def test_error_ignores_spiky_pin(tmp_path):
+    path, exact = pin_file(tmp_path)
+    figures = error_with_pin(path)
+    assert figures["err_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["rms_in_ua"] == pytest.approx(exact * 1e6, rel=5e-4)
+    assert figures["pin_rms_ua"] > 1.05 * figures["rms_in_ua"]
+    without = error_of(path, source="i(vms)", output="i(vmo)")
+    assert without["err_pct"] == figures["err_pct"]
+
+
+def test_error_follows_source_amplitude(tmp_path):
+    path, _ = pin_file(tmp_path, source_gain=1.1)
+    err = error_with_pin(path)["err_pct"]
+    assert err == pytest.approx(100 * (1 / 1.1 - 1), abs=0.05)
+
+
+def test_error_pin_same_as_source(tmp_path):
+    path, _ = pin_file(tmp_path)
+    stderr = fails("error", path, "--in", "i(vms)", "--pin", "i(vms)", "--out", "i(vmo)",
+                   "--period", PERIOD, "--end", END, "--span", SPAN)
+    assert "different columns" in stderr
+
+
+def test_error_missing_pin_column(tmp_path):
+    path, _ = pin_file(tmp_path)
+    stderr = fails("error", path, "--in", "i(vms)", "--pin", "i(vpin)", "--out", "i(vmo)",
+                   "--period", PERIOD, "--end", END, "--span", SPAN)
+    assert "i(vpin)" in stderr
+
+
 def test_error_ngspice_wrdata():
     figures = run("error", CASES / "wrdata_sine.txt", *SINE, "--end", 3e-6, "--span", 2e-6)
     assert figures["rms_in_ua"] == pytest.approx(1e3 / math.sqrt(2), rel=1e-4)

@@ -152,16 +152,27 @@ def nonzero(value, what):
 # MEASUREMENTS
 
 def measure_error(args):
-    time, columns = load(args.file, [args.input, args.output])
+    names = [args.input, args.output] + ([args.pin] if args.pin else [])
+    if len(set(names)) != len(names):
+        raise MeasureError("the source, output and pin columns must be three different columns")
+    time, columns = load(args.file, names)
     length = window_length(args.period, args.span)
     start, end = bounds(time, args.end - length, args.end)
     output = mean(time, columns[args.output], start, end)
     source = nonzero(rms(time, columns[args.input], start, end), "input RMS")
-    return [
+    figures = [
         ("err_pct", 100 * (output / source - 1)),
         ("mean_out_ua", output * MICRO),
         ("rms_in_ua", source * MICRO),
     ]
+
+    # The pin current carries the converter's own kickback, so it is printed only.
+    if args.pin:
+        pin = columns[args.pin]
+        pin_mean = mean(time, pin, start, end)
+        pin_ac = math.sqrt(max(mean(time, pin * pin, start, end) - pin_mean**2, 0.0))
+        figures += [("pin_rms_ua", rms(time, pin, start, end) * MICRO), ("pin_ac_pct", 100 * (pin_ac / source - 1))]
+    return figures
 
 
 def measure_ripple(args):
@@ -294,7 +305,8 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", required=True)
 
     error = commands.add_parser("error", parents=[common, windowed], help="output mean against input RMS")
-    error.add_argument("--in", dest="input", required=True, metavar="COL")
+    error.add_argument("--in", dest="input", required=True, metavar="COL", help="the source's own current")
+    error.add_argument("--pin", metavar="COL", help="pin current, printed beside and never the reference")
     error.add_argument("--end", type=number, required=True)
     error.set_defaults(measure=measure_error)
 
