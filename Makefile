@@ -3,13 +3,27 @@
 CONFIG  ?= signoff/kowtr.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUTS := kowtr_fbmirror kowtr_squarer
 BENCHES := rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqstep testmode supply crest3
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 
-.PHONY: all pydeps test signoff pending seq-image seq-bench seq-figures seq-synth $(BENCHES) $(BLOCKS) clean
+.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth $(BENCHES) $(BLOCKS) clean
 
-all: seq-image
+all: seq-image layout
+
+# LAYOUT
+# The drawing scripts need a Python with the klayout module (PYTHON_EXE on this machine).
+build/layout/%.gds: layout/%.py layout/sky130_draw.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module: set KLAYOUT_PYTHON" >&2; exit 1; }
+	mkdir -p build/layout
+	cd layout && $(KLAYOUT_PYTHON) $*.py ../$@
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+layout-png: layout
+	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/plots/$$cell.png; done
 
 # LOGIC
 build/seq/kowtr_seq.vvp: rtl/kowtr_seq.sv
@@ -44,7 +58,7 @@ test: pydeps seq-bench
 	HOME=$${HOME:-/tmp} PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q tests
 
 # SIGN-OFF
-signoff: seq-image
+signoff: seq-image layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

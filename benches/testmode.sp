@@ -1,7 +1,8 @@
 KOWTR test mode, sequencer driving the DAC
 * The tester clock runs at 2 MHz and start rises at 2.1 us. The 5 uA code is held
-* from 2.5 to 42.5 us and the 10 uA code from 42.5 to 82.5 us, with flag on their
-* last 10 us. The chop clock comes from the sequencer at 1 MHz.
+* from 2.5 to 22.5 us and the 10 uA code from 22.5 to 42.5 us, with flag on their
+* last 5 us. The chop clock comes from the sequencer at 1 MHz. The run stops before
+* the 15 uA code, which the ratio does not use.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param ten=0.2u
@@ -50,7 +51,7 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
 .control
 save i(vmi) i(vmo) v(test_en)
-tran 1n 84u
+tran 2n 42.5u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

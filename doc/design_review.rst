@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, working from the
-specification and the plan alone. A second reading added three cases. Each line
+specification and the plan alone. A second reading added three cases. The first
+cut was then measured on its own benches and on short block runs, and the
+revised plan (revision 3) was read twice more; those findings follow the first
+table, numbered as in the review. Each line
 gives the failing case, its severity, the fix or the reason for none, and the
 row or run that covers it with its latest figure. Figures come from the
 schematic at tt unless a corner is named. Rows are those of
@@ -96,3 +99,22 @@ targets kept outside CI.
      - Added the ``squarer_step`` row. The sum-node follower rang at 250 MHz with
        a damping near 0.2 until an 800 fF feedforward capacitor was added.
      - ``squarer_step`` (0 to 3.7 % over the corners, met).
+
+Review of the first cut
+-----------------------
+
+Findings 8 to 26 come from the measurements of the first cut and from two
+readings of revision 3 of the plan. Block benches are make targets outside CI
+(``make NAME CORNER=...``); rows are sign-off rows. The figures in the last
+column are those of the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 28 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+@@REV3@@

@@ -102,3 +102,86 @@ above the diode gates, so the signal devices carry more than the bias devices
 for the same gate drive. The offset is about 0.04 to 0.08 IB. A standing current
 in the isq units, a servo on os, or a larger r are the candidates. Each changes
 the architecture and goes through review first.
+
+Revision 3
+==========
+
+The notes below come from the block benches of revision 3 (make targets in
+``benches/blocks``), from single converter runs at tt and from the extracted
+layouts. Each names the run that showed it.
+
+Error read against the pin
+--------------------------
+
+The first cut's 5 uA bench read +19.2 % against the pin current, which carries
+the converter's kickback, the DC that the source's 1 Mohm draws and a
+step-to-step alternation of the trapezoidal rule. Metered at the ideal source
+itself (``vms``), the same schematic reads +35.3 % at tt (``make rms16_5u``).
+Every error is now taken against the source, and the pin current is only
+printed.
+
+I0 copies sized for the old filter diode
+----------------------------------------
+
+The first converter run of revision 3 read +320 % at tt (``make rms16``). The
+input's four copies of F, which set I0 from vf, were still drawn at the first
+cut's w=3 l=1.5, while F itself had become a w=5 l=16 unit. Each copy then
+carried about six times IF, and the input's offset fed the loop. The copies now
+take F's unit, and the same run read -4.0 %. The input's block benches carried
+the same stale F and now use the new unit too.
+
+Bootstraps stuck off after extraction
+-------------------------------------
+
+With the drawn squarer the converter read -93.8 % at tt, and every bootstrapped
+gate stayed near 0.45 V while the schematic reached 2.7 V. On a rising phase
+the pull-down that joins bp to the floating bottom plate raced the keeper pfet
+that holds bp at the boosted top plate, and the keeper (w=0.42 l=0.25) lifted
+both plates before the latch could flip. A small shift in node capacitance
+decided the race. The keeper is now l=2, so the pull-down always wins, and the
+boosted gates reach 2.3 to 2.5 V on the extraction. The first placement of the
+bootstraps, with bt and bg on long shared trunks, had collapsed the boost the
+same way (55 fF on bt and 79 fF on bg against 72 fF), so each bootstrap is now a
+local cell.
+
+Feedback mirror ratios
+----------------------
+
+The filter diode F of the first cut was one small device against sixteen-unit
+copies, about 7 % sigma at the output. F is now one unit of the same w=5 l=16
+pfet as every copy, 81 units on a common-centroid grid, which gives 0.40 to
+0.44 % sigma per ratio over six samples (``make fbchain SEED=1..6``). The gates
+of those units hold about 34 pF, which by itself sets tau near 6 us. The fold
+onto vf read -0.64 % until its diode drain was cascoded to vf, and 0.69 % sigma
+until each side became two strings of two units (0.27 %).
+
+Cascode gate at the slow corners
+--------------------------------
+
+The first cut's vcp diode (w=0.5 l=3) could not carry 5 uA at ss and left vcp at
+0.08 V. A triode pfet over a diode at the output cascode's density now leaves
+0.37 to 0.49 V across every cascoded copy (``make fbchain`` at the four corners).
+
+Rotation glitches
+-----------------
+
+Copy switches driven from the other units' rotation lines floated every drain
+and dumped 47 uA into sb at each edge. Minimum switches gave 1.1e-19 A²s per edge
+but saturated at the ss_hot peak (Kin 2.33). With w=1 lvt switches, rkb leading
+rk and a rotation step on every fourth chop_clk edge, the area is 3.6e-20 to
+6.4e-20 A²s per chop_clk edge (``make inblock``), just over the budget at ff_hot.
+
+Squarer chop edges at the 20 uA peak
+------------------------------------
+
+With each switch set held over the whole non-overlap gap, a chop edge at the X
+peak cost -2.0 % of isq at 20 uA (``make sqedge`` at tt). Driving both sets from
+ph1 and ph1b, so that the roles change at one edge, brought it to -0.51 %.
+
+Floor cycling with no input
+---------------------------
+
+With Ic in and no input, IF relaxes between about 30 and 180 nA with a period of
+about 40 us at ss_hot and ff_hot instead of resting on the floor, because the
+floor detector's delay works against the 15 uA preset. IF never reaches zero.
+This is not fixed.

@@ -1,26 +1,23 @@
 .subckt kowtr vdd vss iin iout ibias en chop_clk test_en b0 b1 pol
 * TOP LEVEL
 * Leaf blocks and the estimated wire loads between them. The loads are placed as
-* plain capacitors because they stand for routing, not for devices.
+* plain capacitors because they stand for routing, not for devices. The squarer and
+* the feedback mirror are drawn, so nets inside them carry their extracted wiring.
 
 xbias vdd vss ibias en enb vbn vbp vcp kowtr_bias
 xclk vdd vss chop_clk en ph1 ph1b ph2 ph2b r0 r0b r1 r1b r2 r2b kowtr_clkgen
-xin vdd vss iin sb vbn enb r0 r0b r1 r1b r2 r2b kowtr_input
-xsq vdd vss ga gb os gq sa sb vbn vbp en enb ph1 ph1b ph2 ph2b kowtr_squarer
-xlpf vdd vss gq vf kowtr_lpf
-xfb vdd vf ga gb os gout ph1 ph1b ph2 ph2b kowtr_fbmirror
+xin vdd vss iin sb vf vbn vbp en enb r0 r0b r1 r1b r2 r2b kowtr_input
+xsq vdd vss ga gb os iq sa sb vbn vbp en enb ph1 ph1b ph2 ph2b kowtr_squarer
+xlpf vdd vss iq vf vbn vbp en enb kowtr_lpf
+xfb vdd vf ga gb os gout vcp ph1 ph1b ph2 ph2b kowtr_fbmirror
 xout vdd vss vf gout iout en vbn vcp kowtr_output
 xdac vdd vss iin vbn vbp test_en b0 b1 pol kowtr_dac
 
 * WIRE LOADS
 cw_iin iin vss 30f
-cw_sa sa vss 15f
 cw_sb sb vss 15f
-cw_ga ga vss 10f
-cw_gb gb vss 10f
-cw_os os vss 15f
 cw_vf vf vss 20f
-cw_gout gout vss 10f
+cw_iq iq vss 15f
 cw_iout iout vss 20f
 cw_ph1 ph1 vss 40f
 cw_ph1b ph1b vss 40f

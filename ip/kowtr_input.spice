@@ -1,48 +1,56 @@
-.subckt kowtr_input vdd vss iin sb vbn enb r0 r0b r1 r1b r2 r2b
-* INPUT
-* I0 = 30 uA is pulled from iin, one of three pfet units is the diode and carries
-* I0 - iin, the other two copy it into sb, and twelve NU take 2*I0 back there, so
-* that only X = -2*iin reaches the loop.
-* The copies drive sb directly. A cascode does not fit under a 1 V pfet threshold, and
-* without it the copies already sit within 0.2 V of the diode's drain voltage.
+.subckt kowtr_input vdd vss iin sb vf vbn vbp en enb r0 r0b r1 r1b r2 r2b
+* PIN CASCODE
+* The common-gate device holds the pin near 0.3 V and carries I0 - iin up to the
+* mirror node g, so the source capacitance stays off g.
+xcg g vcg iin vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion at the trough for a low pin impedance
+xcgb vcg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
+xcgd vcg vcg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pin level
+xcgc vcg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcgoff vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* I0 sink, six NU
-xni0a iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni0b iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni0c iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni0d iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni0e iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni0f iin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin clamp
+* Takes the input current while I0 is still small after enable.
+xclamp iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the normal pin level
 
-* supply switch
-* The pin floats in power-down and would turn the units on, so their common source
-* is opened. It is shared, so it does not touch the unit ratio.
-xsw vin enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 mV at 90 uA
+* MIRROR UNITS
+* Unit k is the diode while rk is high and copies into sb while rkb is high. The
+* two never overlap, because an overlap would short g to sb through the unit's drain.
+xu0 u0 g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc0 d0 vcas u0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, keeps the unit drain level the same in both roles
+xu1 u1 g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc1 d1 vcas u1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu2 u2 g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc2 d2 vcas u2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgoff g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* rotating units, gates on iin
-xu0 d0 iin vin vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pin pole above 250 MHz at the 10 uA trough
-xu1 d1 iin vin vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xu2 d2 iin vin vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascode gate, about 0.35 V of drain-source left to the units
+xcasd vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follows the pfet threshold
+xcasb vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.3 uA from the NU line
 
-* role switches, rk high makes unit k the diode
-xsd0 d0 r0b iin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsd1 d1 r1b iin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsd2 d2 r2b iin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsc0 d0 r0 sb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsc1 d1 r1 sb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsc2 d2 r2 sb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* role switches
+xsd0 d0 r0 g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc0 d0 r0b sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd1 d1 r1 g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc1 d1 r1b sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd2 d2 r2 g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc2 d2 r2b sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 2*I0 taken back at sb, twelve NU
-xb0 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb5 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb6 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb7 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb8 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb9 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb10 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb11 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* I0 FROM IB
+* Four copies of the filter diode F (pfet w=5 l=16) give 4*IF, and the quarter unit
+* below scales it by eight, so I0 = 32*IF + floor = 2*IB + floor.
+xf0 vn vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xf1 vn vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xf2 vn vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xf3 vn vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfloor vn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA, 3 uA of floor in I0
+xnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit
+xnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* I0 sink at the pin and 2*I0 return at sb
+xs0 iin vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1 iin vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr0 sb vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr1 sb vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr2 sb vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr3 sb vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends kowtr_input

@@ -10,7 +10,7 @@ STYLE = [
 ]
 
 
-def render(gds, png, width=900):
+def render(gds, png, longest=900):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.max_hier()
@@ -26,8 +26,8 @@ def render(gds, png, width=900):
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = int(width * box.height() / box.width())
-    view.save_image(png, width, height)
+    scale = longest / max(box.width(), box.height())
+    view.save_image(png, int(box.width() * scale), int(box.height() * scale))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -82,6 +83,12 @@ class Drawing:
         self.box("met2", x - 0.2, y - 0.16, x + 0.2, y + 0.16)
         self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
+    def via3(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
     def write(self, path):
         self.layout.write(path)
 
@@ -112,7 +119,7 @@ class Device:
         middle = self.width / 2 + POLY_CONTACT_GAP + CONTACT / 2
         return self.y + middle if end == "top" else self.y - middle
 
-    def draw(self, out):
+    def draw(self, out, ends=("top", "bottom")):
         x, y, w, l = self.x, self.y, self.width, self.length
         out.box("diff", x - self.half, y - w / 2, x + self.half, y + w / 2)
         implant = "psdm" if self.kind.startswith("p") else "nsdm"
@@ -122,19 +129,20 @@ class Device:
         poly_end = w / 2 + POLY_CONTACT_GAP + CONTACT + 0.08
         out.box("poly", x - l / 2, y - poly_end, x + l / 2, y + poly_end)
 
-        # gate contacts, both ends
-        for end in ("top", "bottom"):
+        # gate contacts, both ends unless told
+        for end in ends:
             cy = self.gate_strap_y(end)
             poly_left, poly_right = x - l / 2, x + l / 2
             if l < 0.5:
                 # short gates widen the poly head to hold one contact
                 poly_left, poly_right = x - 0.25, x + 0.25
                 out.box("poly", poly_left, cy - CONTACT / 2 - 0.08, poly_right, cy + CONTACT / 2 + 0.08)
-            out.contacts("licon", poly_left + 0.05, cy - CONTACT / 2, poly_right - 0.05, cy + CONTACT / 2,
+            # spans keep li 0.08 and met1 0.06 beyond the end cuts
+            out.contacts("licon", poly_left + 0.08, cy - CONTACT / 2, poly_right - 0.08, cy + CONTACT / 2,
                          CONTACT, CONTACT_PITCH, "x")
             out.box("npc", poly_left - 0.0, cy - CONTACT / 2 - 0.1, poly_right + 0.0, cy + CONTACT / 2 + 0.1)
             out.box("li", poly_left, cy - CONTACT / 2, poly_right, cy + CONTACT / 2)
-            out.contacts("mcon", poly_left + 0.03, cy - CONTACT / 2, poly_right - 0.03, cy + CONTACT / 2,
+            out.contacts("mcon", poly_left + 0.08, cy - CONTACT / 2, poly_right - 0.08, cy + CONTACT / 2,
                          CONTACT, MCON_PITCH, "x")
             out.box("met1", poly_left + 0.02, cy - 0.115, poly_right - 0.02, cy + 0.115)
 
@@ -228,8 +236,11 @@ class Array:
                 gate_y = device.gate_strap_y("top")
                 if entry == "dummy":
                     # the dummy gate meets its own source strap on met1
-                    sx = device.terminal_x("s")
-                    self.out.box("met1", sx - 0.115, y, x + 0.2, gate_y + 0.115)
+                    sx, dx = device.terminal_x("s"), device.terminal_x("d")
+                    reach = x + 0.2
+                    if 0 < dx - 0.115 - reach < 0.14:
+                        reach = dx  # closes a notch against the drain column
+                    self.out.box("met1", sx - 0.115, y, reach, gate_y + 0.115)
                 else:
                     self.out.via(x, gate_y)
                 right = device.right
@@ -244,6 +255,17 @@ class Array:
                 self.out.box("met2", self.x0 - self.pitch / 2, gate_y - TRACK / 2, trunks[gate_net], gate_y + TRACK / 2)
             self.right = right
         return ends
+
+    def tap_strips(self, kind, left, right):
+        """Tap strips in the gaps between rows, joined to the ring at both ends, for latch-up."""
+        implant = "nsdm" if kind == "n" else "psdm"
+        for row_index in range(len(self.rows) - 1):
+            y = self.y0 - (row_index + 0.5) * self.row_pitch
+            x0, x1 = left - TAP_GAP - TAP, right + TAP_GAP + TAP
+            self.out.box("tap", x0, y - 0.13, x1, y + 0.13)
+            self.out.box(implant, x0, y - 0.255, x1, y + 0.255)
+            self.out.box("li", x0, y - 0.13, x1, y + 0.13)
+            self.out.contacts("licon", x0 + 0.2, y - 0.085, x1 - 0.2, y + 0.085, CONTACT, 2.0, "x")
 
     def extent(self):
         top = self.y0 + self.width / 2 + POLY_CONTACT_GAP + CONTACT + 0.08
@@ -266,9 +288,131 @@ def draw_trunks(out, columns, ends, bottom, top, pins=()):
                 out.box("met3", x - TRUNK / 2, top - 1.0, x + TRUNK / 2, top)
                 out.label("met3", net, x, top - 0.5)
             continue
-        low, high = min(ys + [bottom]), max(ys + [top])
+        low, high = min(ys), max(ys + [min(ys) + 0.4])  # at least the minimum met3 area
         out.box("met3", x - TRUNK / 2, low - 0.2, x + TRUNK / 2, high + 0.2)
         for y in ys:
             out.via2(x, y)
         if net in pins:
             out.label("met3", net, x, high)
+
+
+class Rows:
+    """Rows of devices of mixed size and nets. Sources and drains rise on met1 to met2 tracks above
+    their row, gates fall to tracks below it, and every track runs right to its net's trunk."""
+
+    def __init__(self, out, x0, y0, gap=0.7):
+        self.out, self.x0, self.y0, self.gap = out, x0, y0, gap
+        self.rows = []
+        self.extra = []  # nets given a track in the first channel, such as the ring's
+
+    def add_row(self, devices):
+        """devices: list of (kind, width, length, drain, gate, source)."""
+        self.rows.append(devices)
+
+    def plan(self):
+        y = self.y0
+        self.placed = []
+        for index, row in enumerate(self.rows):
+            up, down = [], []
+            for _, _, _, drain, gate, source in row:
+                for net in (drain, source):
+                    if net not in up:
+                        up.append(net)
+                if gate not in down:
+                    down.append(gate)
+            if index == 0:
+                up += [net for net in self.extra if net not in up]
+            widest = max(device[1] for device in row)
+            up_y = [y - k * TRACK_PITCH for k in range(len(up))]
+            centre = up_y[-1] - 0.5 - widest / 2
+            lowest_gate = centre - widest / 2 - POLY_CONTACT_GAP - CONTACT / 2
+            down_y = [lowest_gate - 0.55 - k * TRACK_PITCH for k in range(len(down))]
+            xs, x = [], self.x0
+            for column, device in enumerate(row):
+                half = device[2] / 2 + SD_EXTENT
+                x += half if column == 0 else previous + self.gap + half
+                xs.append(x)
+                previous = half
+            self.placed.append((row, centre, dict(zip(up, up_y)), dict(zip(down, down_y)), xs))
+            y = down_y[-1] - 0.8
+
+    def extent(self):
+        self.plan()
+        left = self.x0
+        right = max(xs[-1] + row[-1][2] / 2 + SD_EXTENT for row, _, _, _, xs in self.placed)
+        bottom = min(min(down.values()) for _, _, _, down, _ in self.placed) - 0.2
+        return left, bottom, right, self.y0 + 0.2
+
+    def draw(self, trunks):
+        """Draws the rows and returns {net: [y of every met2 track]} for the trunks."""
+        self.plan()
+        ends = {}
+        out = self.out
+        for row, centre, up, down, xs in self.placed:
+            spans = {}
+            for (kind, width, length, drain, gate, source), x in zip(row, xs):
+                device = Device(kind, width, length, x, centre)
+                device.draw(out, ends=("bottom",))
+                for net, side in ((drain, "d"), (source, "s")):
+                    tx, ty = device.terminal_x(side), up[net]
+                    out.box("met1", tx - 0.115, centre + width / 2 - 0.1, tx + 0.115, ty)
+                    out.via(tx, ty)
+                    spans.setdefault((net, ty), []).append(tx)
+                gy, ty = device.gate_strap_y("bottom"), down[gate]
+                out.box("met1", x - 0.115, ty, x + 0.115, gy)
+                out.via(x, ty)
+                spans.setdefault((gate, ty), []).append(x)
+            for net, ty in list(up.items()) + list(down.items()):
+                # a track runs to its trunk on either side
+                # a ring's own track with no device on it starts at the ring
+                right = max(xs[-1] + row[-1][2] / 2 + SD_EXTENT for row, _, _, _, xs in self.placed)
+                xs_net = spans.get((net, ty), [right + TAP_GAP + TAP]) + [trunks[net]]
+                out.box("met2", min(xs_net) - 0.2, ty - TRACK / 2, max(xs_net) + 0.2, ty + TRACK / 2)
+                ends.setdefault(net, []).append(ty)
+        return ends
+
+
+def tie_ring(out, ring, ys, side="right"):
+    """Joins a guard ring to the met2 tracks of its net where they cross one of its sides."""
+    x = ring[2] - 0.085 if side == "right" else ring[0] + 0.085
+    for y in ys:
+        out.via(x, y)
+
+
+def cap_mim_m3_1(out, left, bottom, width, length):
+    """A MIM capacitor with its top plate on met4 and its bottom plate brought up to a met4 strip
+    below it, spaced as the kit's generator does. Returns the y of the top and bottom straps."""
+    right, top = left + width, bottom + length
+    out.box("capm", left, bottom, right, top)
+    out.box("met3", left - 0.2, bottom - 1.66, right + 0.2, top + 0.2)
+    out.box("met4", left + 0.195, bottom + 0.195, right - 0.195, top - 0.195)
+    rows = int((length - 0.8) / 0.4 + 1e-9) + 1
+    start = (bottom + top) / 2 - (rows - 1) * 0.2
+    for k in range(rows):
+        y = start + k * 0.4
+        out.contacts("via3", left + 0.3, y - 0.1, right - 0.3, y + 0.1, 0.2, 0.4, "x")
+    strip = bottom - 1.4
+    out.box("met4", left - 0.14, strip - 0.24, right + 0.14, strip + 0.24)
+    out.contacts("via3", left, strip - 0.1, right, strip + 0.1, 0.2, 0.4, "x")
+    return snap((bottom + top) / 2), snap(strip)
+
+
+def res_high_po_0p35(out, x, y, length):
+    """A straight 0.35 um high-resistance poly resistor centred on (x, y), heads on met1 at both ends.
+    Returns the y of the two head centres, top first."""
+    half = length / 2
+    out.box("poly", x - 0.175, y - half - 2.08, x + 0.175, y + half + 2.08)
+    out.box("polyres", x - 0.175, y - half, x + 0.175, y + half)
+    out.box("rpm", x - 0.635, y - half - 2.28, x + 0.635, y + half + 2.28)
+    out.box("psdm", x - 0.95, y - half - 2.855, x + 0.95, y + half + 2.855)
+    out.box("npc", x - 0.27, y - half - 2.175, x + 0.27, y + half + 2.175)
+    heads = []
+    for sign in (1, -1):
+        inner, outer = y + sign * half, y + sign * (half + 2.0)
+        out.box("licon", x - 0.095, inner, x + 0.095, outer)
+        out.box("li", x - 0.175, inner - sign * 0.08, x + 0.175, outer + sign * 0.08)
+        out.contacts("mcon", x - 0.085, min(inner, outer) + 0.01, x + 0.085, max(inner, outer) - 0.01,
+                     CONTACT, MCON_PITCH, "y")
+        out.box("met1", x - 0.125, inner - sign * 0.055, x + 0.125, outer + sign * 0.05)
+        heads.append(y + sign * (half + 1.0))
+    return heads

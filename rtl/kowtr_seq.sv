@@ -14,8 +14,8 @@ module kowtr_seq (
     output logic done
 );
 
-    localparam logic [6:0] LAST_CYCLE = 7'd79;
-    localparam logic [6:0] FLAG_CYCLE = 7'd60;
+    localparam logic [6:0] LAST_CYCLE = 7'd39;
+    localparam logic [6:0] FLAG_CYCLE = 7'd30;
 
     logic [6:0] cycle;
     logic [6:0] cycle_next;

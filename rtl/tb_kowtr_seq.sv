@@ -5,9 +5,9 @@ module tb_kowtr_seq;
 
     localparam time HALF_PERIOD  = 250ns;
     localparam int  HALF_CYCLES  = 1500;
-    localparam int  CODE_CYCLES  = 80;
+    localparam int  CODE_CYCLES  = 40;
     localparam int  TEST_CYCLES  = 3 * CODE_CYCLES;
-    localparam int  FLAG_FIRST   = 60;
+    localparam int  FLAG_FIRST   = 30;
     localparam int  REPORT_LIMIT = 20;
 
     logic clk;
