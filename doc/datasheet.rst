@@ -9,28 +9,35 @@ and cap_mim_m3_1, runs from 1.71 to 1.89 V and -40 to 85 C, and takes inputs fro
 Operation
 ---------
 
-The input mirror delivers X = 2*iin to a loop of four matched nfet_01v8_lvt
-devices. Two carry IB as diodes and two carry the signal, and the loop gives
+The input holds the pin near 0.3 V with a common-gate lvt device and mirrors
+I0 - iin through three rotating pfet units, one diode and two copies, so that
+X = 2*iin reaches the loop at sb. I0 follows the loop, I0 = 32*IF plus a floor of
+about 3 uA, from four copies of the filter unit on vf. X drives a loop of four
+nfet_01v8_lvt devices (w=3.5 l=1.4). Two carry IB as diodes and two carry the
+signal, and the loop gives
 
     sqrt(I1) + sqrt(I2) = sqrt(I3) + sqrt(I4),  I1 = I2 = IB,  I4 - I3 = X
 
 so that I3 + I4 = 2*IB + X^2/(8*IB) while |X| <= 4*IB. The feedback mirror takes
-2*IB back at the sum node, which leaves isq = X^2/(8*IB). A 1:8 copy of isq
-charges C_AV (30 pF) on the gate of the filter diode F, and sixteen-unit copies of
-F give IB and the output. With r = 16/8 = 2 the loop settles at IB = Irms and the
-output iout = IB = Irms. The crest-factor limit is sqrt(2*r) = 2.
+2*IB back at the sum node os, which leaves isq = X^2/(8*IB). The squarer sources
+isq/8 into the filter, which folds it onto vf, where the gates of the 82 mirror
+units and 3.6 pF of MIM average it, less a compensation current Ic/8 (Ic about
+0.49 uA) that cancels the law residue of moderate inversion. Sixteen-unit copies
+of the filter unit F give IB and the output. With r = 16/8 = 2 the loop settles
+at IB = Irms and iout = IB = Irms. The crest-factor limit is sqrt(2*r) = 2.
 
-Every ratio that sets the gain is chopped. On each phase of chop_clk the bias and
-signal roles of the loop devices exchange by drain-side switches, the two sinks
-on the loop's source nodes exchange places, and the four IB units of the
-feedback mirror exchange pairs. The diode role of the input mirror rotates
-through its three units, one step each chop_clk edge. The role switches make
-before they break.
+Every ratio that sets the gain is chopped. On each phase of chop_clk the bias
+and signal roles of the loop exchange through bootstrapped lvt drain switches,
+the two cascoded sinks on sa and sb trade places through their cascode gates,
+and the four IB unit groups exchange pairs. The diode role of the input rotates
+through its three units on every fourth chop_clk edge. A servo holds os at the
+mean gate level of the loop, and a replica on a poly resistor holds sa near
+0.45 V.
 
-When en is low, vf is pulled to vdd, every mirror line goes to its off rail, the
-input units lose their supply and the squarer's isq and sink gates are clamped.
-After enable a floor detector pulls vf down with 15 uA while IF is below about
-30 nA, which precharges the filter and keeps the loop out of its zero state.
+When en is low, vf is pulled to vdd, every mirror line goes to its off rail and
+the squarer's isq and sink gates are clamped. After enable a floor detector
+pulls vf down with 15 uA while IF is below about 40 nA, which precharges the
+filter and keeps the loop out of its zero state.
 
 Blocks
 ------
@@ -44,20 +51,19 @@ Blocks
      - 10 uA reference diode, NU and PU lines (5 uA in nfet w=2 l=2 and pfet
        w=4 l=2), cascode gate, enable inverter
    * - kowtr_clkgen
-     - non-overlapping two-phase clocks and the three-phase make-before-break
-       rotation from chop_clk, held in phase 1 and unit 0 when en is low
+     - non-overlapping two-phase clocks, and the three-phase rotation stepped by
+       a Johnson counter on every fourth chop_clk edge, held in power-down
    * - kowtr_input
-     - six NU for I0 = 30 uA, three rotating pfet units (diode and two copies),
-       twelve NU taking 2*I0 back at sb, shared supply switch
+     - pin cascode and clamp, three cascoded rotating pfet units with lvt role
+       switches, I0 sink and 2*I0 return at sb set from vf
    * - kowtr_squarer
-     - lvt loop (w=2 l=1.4), eight drain switches, flipped follower holding sa
-       near 0.46 V, two exchanged lvt sinks, eight isq units on a level-shifted
-       gate, 800 fF feedforward capacitor, power-down clamps
+     - lvt loop, eight bootstrapped drain switches on six bootstraps, cascoded
+       sinks, sa replica, isq units with the os servo, isq/8 output (drawn)
    * - kowtr_lpf
-     - 1:8 isq copy, nfet fold onto vf, C_AV of four 61 x 61 um MIM capacitors
+     - fold of isq/8 onto vf, Ic/8 from the reference, 3.6 pF MIM
    * - kowtr_fbmirror
-     - F (pfet w=3 l=1.5), four IB units and the G copy, each sixteen copies of
-       F, eight exchange switches
+     - F and its 80 copies (pfet w=5 l=16) on a common-centroid grid, F's
+       cascode, eight exchange switches (drawn)
    * - kowtr_output
      - output cascode, power-down pull-up, floor detector and 15 uA preset sink
    * - kowtr_dac
@@ -66,10 +72,10 @@ Blocks
 Results
 -------
 
-The figure of every row at every corner is in the table of the README, from
-one whole sign-off run on the schematic. The block runs below come from
-``make law``, ``make pinz`` and ``make sqpole`` (plain ngspice, schematic, at the
-corner each names).
+The figure of every row at every corner is in the table of the README, from one
+whole sign-off run with the squarer and the feedback mirror extracted. The block
+figures below come from the block benches (``make NAME CORNER=...``, plain
+ngspice on the schematic of one leaf).
 
 .. list-table::
    :header-rows: 1
@@ -78,37 +84,51 @@ corner each names).
      - Corner
      - Figure
      - Budget
-   * - Loop DC law, mean isq over a sine against X^2/(8*IB)
+   * - ``sqlaw``, converged loop error with Ic, 5 to 20 uA and test squares
+     - four corners
+     - -1.75 to +1.85 % (sine), -0.80 to +2.81 % (squares)
+     - 1.7 %
+   * - ``sqedge``, chop-edge effect on mean isq
      - tt
-     - +1.1 % at 20 uA, +15.6 % at 10 uA, +33 % at 5 uA peak
-     - law error of the plan, 0.3 % at 20 uA
-   * - Loop DC law, test-mode squares
+     - -0.30 % at 5 uA, -0.51 % at 20 uA (edge at the X peak)
+     - 1 % and 0.5 %
+   * - ``pinz``, mirror-node pole at the trough with the source's 0.1 pF
+     - ss_hot
+     - 120 MHz
+     - 120 MHz
+   * - ``inblock``, rotation state offsets, six samples
      - tt
-     - +24 % at the 5 uA code, +6.4 % at the 10 uA code
-     - ratio 2.00 within 4 %
-   * - Input pin impedance at 24 MHz, trough of a 20 uA peak
-     - ss_hot
-     - 7.8 kohm
-     - below 5 kohm
-   * - Input pole (pin to sb), trough of a 20 uA peak
-     - ss_hot
-     - 104 MHz
-     - above 250 MHz
-   * - Squarer signal-node pole, 20 uA point
-     - ss_hot
-     - 136 MHz, 8.1 % small-signal loss at 24 MHz
-     - above 140 MHz
-   * - Supply current, enabled, 20 uA at 16 MHz
+     - 0.83 uA sigma
+     - 0.7 uA
+   * - ``fbchain``, IB unit and G copy over IF, six samples
      - tt
-     - 211 uA (bench supply, sign-off run)
-     - 250 uA
+     - 0.40 % and 0.44 % sigma
+     - 0.5 %
+   * - ``fbchain``, filter time constant
+     - tt, ss_cold
+     - 6.1 us, 5.4 us (before the 3.6 pF MIM was added)
+     - about 6 us, at least 4 us
 
-Plots
------
+Layout
+------
 
-The plots are made by ``tools/plots.py`` from the tt runs of the benches named
-on each (schematic, ``make settle startup step testmode``, before the rotation of
-the clock generator was made self-correcting).
+Both drawn blocks pass Magic and KLayout DRC and netgen LVS in their sign-off
+configurations. The feedback mirror (19,061 um²) is a 9 x 9 grid of units,
+point-symmetric about F, ringed by dummies and tap strips. The squarer
+(31,089 um²) has its loop and its sink cascodes as cross-quads with dummies, the
+isq units on a 3 x 3 grid about the output unit, and each bootstrap as a local
+cell beside the switch it drives.
+
+.. image:: plots/kowtr_fbmirror.png
+
+.. image:: plots/kowtr_squarer.png
+
+Plots of the first cut
+----------------------
+
+The plots below are made by ``tools/plots.py`` from the tt runs of the first cut
+(schematic, ``make settle startup step testmode``) and are kept until the runs of
+revision 3 replace them.
 
 .. image:: plots/settle.png
 
@@ -118,17 +138,7 @@ the clock generator was made self-correcting).
 
 .. image:: plots/testmode.png
 
-Known limits of this cut
-------------------------
+Known limits
+------------
 
-- At ss_cold the loop gates run out of headroom at the 20 uA peak and the
-  output reads 30 % low.
-- The output reads 1.8 to 2.5 uA with no input at tt. A DC offset of X of one to
-  two microamps at the loop comes from the input copies sitting further from the
-  rail than the diode unit, and squaring turns it into output. This dominates the
-  5 uA point and the test ratio.
-- The loop runs in moderate inversion at the 5 uA point (IC near 5), where the
-  law gain is high.
-- Mismatch of the unchopped 1:8 copy, its nfet fold and F sets the spread of the
-  mismatch samples.
-- No block is drawn yet, and there is no real-number model.
+@@LIMITS@@

@@ -7,10 +7,12 @@ cut was then measured on its own benches and on short block runs, and the
 revised plan (revision 3) was read twice more; those findings follow the first
 table, numbered as in the review. Each line
 gives the failing case, its severity, the fix or the reason for none, and the
-row or run that covers it with its latest figure. Figures come from the
-schematic at tt unless a corner is named. Rows are those of
-``signoff/kowtr.limits.toml`` and the project's configuration. Runs are make
-targets kept outside CI.
+row or run that covers it. The figures of the first table are those of the
+first cut, from the schematic at tt unless a corner is named, and its runs
+(``make law``, ``make pinz``, ``make sqpole``) were the first cut's review decks.
+Those decks are now the block benches ``sqlaw``, ``pinz`` and ``sqpole``, and
+the second table gives the figures of revision 3. Rows are those of
+``signoff/kowtr.limits.toml`` and the project's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +119,137 @@ column are those of the runs named there.
      - Severity
      - Fix
      - Covered by, and where it stands
-@@REV3@@
+   * - 8
+     - Error measured against the pin current. At 5 uA the pin carries the
+       converter's kickback, the DC drawn by the source's 1 Mohm and a
+       step-to-step alternation of the trapezoidal rule, so the bench read
+       +19.2 % where the output stood +35.4 % above the source.
+     - hides a failing row
+     - Every error is taken against the ideal source's own current, metered by
+       vms ahead of its 1 Mohm and 0.1 pF. The pin current is printed beside it
+       as ``pin_rms_ua`` and ``pin_ac_pct`` and never used as the reference.
+     - Every error row; rmserr tests in which a spiky, alternating pin column
+       leaves the figure unchanged and a source of the wrong amplitude moves it.
+       The first cut reads +35.3 % at 5 uA against the source (``make rms16_5u`` at tt, schematic). Now <<err_16m_5u>>.
+   * - 9
+     - Headroom at ss_cold: the follower that set sa followed the lvt
+       threshold, sa sat at 0.53 V, the highest loop gate at 1.57 V, and the IB
+       units kept 0.14 V (-31.7 %).
+     - breaks err_16m_20u
+     - sa set by a 5 uA replica on a high-resistance poly resistor (0.40 to 0.49 V), loop W 3.5 L 1.4, bootstrapped lvt drain switches.
+     - ``make sqlaw`` at the four corners (highest gate, lowest sb, sa level),
+       ``err_16m_20u`` at ss_cold. ``make sqlaw``: highest gate 1.31 V (tt), 1.31 V (ss_cold), 1.44 V (ss_hot, 0.03 V over the ceiling), 1.28 V (ff_hot); lowest sb 0.25 to 0.33 V; sa 0.40 to 0.49 V, and 0.35 V at the ss_cold crossing with low-resistance poly (listed). <<err_16m_20u>>.
+   * - 10
+     - Square law at low level: the loop's converged error at 5 uA with ideal
+       drain levels was +7.3 to +9.0 % (W/L 1.43), plus the drain offset of os
+       and a 2.2 % loss of X in the sinks.
+     - breaks err_16m_5u and test_ratio
+     - Ic of 0.49 uA fed into vf as Ic/8 from the reference, os held at the mean gate level by a servo, cascoded sinks that exchange through their cascode gates.
+     - ``make sqlaw`` (converged error at 5, 7, 10, 14 and 20 uA and at the two
+       test squares, with and without Ic), ``err_16m_5u``, ``test_ratio``.
+       ``make sqlaw``, converged error with Ic 0.49 uA: -1.75 to +1.85 % over 5 to 20 uA at the four corners (1.85 % at ss_cold, 10 uA, against 1.7 %); test squares -0.80 to +2.81 %. Without Ic: up to +14.0 % at 5 uA. <<err_16m_5u>>; <<test_ratio>>.
+   * - 11
+     - Rotation edges: the incoming unit's drain floated and two units shared
+       the diode role for about 2 ns, so X fell by about 42 uA at every edge
+       (about +11 % at 5 uA) and the pin jumped 77 mV.
+     - breaks err_16m_5u
+     - Make-before-break delays removed; rkb leads rk so an outgoing unit reaches sb first; lvt nfet role switches; rotation on every fourth chop_clk edge.
+     - ``make inblock`` (squared glitch area per edge at the worst phase),
+       ``err_16m_5u``. ``make inblock``: 1.3e-19 to 2.2e-19 A²s per rotation edge, which is 3.6e-20 to 6.4e-20 A²s spread over every chop_clk edge (ff_hot just over 6e-20).
+   * - 12
+     - Offsets of X: every state carried 3.0 uA at zero input (1.4 uA of it the
+       source's DC) and the states differed by 1.75 uA RMS over six samples.
+     - breaks the mismatch rows at 5 uA
+     - Pin cascode keeps the source capacitance off the mirror node, and I0 follows IB (I0 = 32*IF plus a 3 uA floor). The servo on the mean of X is not built: no sense point was found inside the input block.
+     - ``make inblock SEED=1..6`` (offset of each state), ``err_16m_5u_mismatch``,
+       ``test_ratio_mismatch``. ``make inblock SEED=1..6`` at tt: state offsets 0.83 uA sigma against 0.7 uA, worst 1.81 uA; common mean of X 0.48 uA with 0.13 uA sigma. <<err_16m_5u_mismatch>>; <<test_ratio_mismatch>>.
+   * - 13
+     - Unchopped low-current chain: the 1:8 isq copy, the W 1 L 0.5 nfet fold
+       onto vf (about 13 % sigma at 0.9 uA) and F alone gave -13.8 to +14.2 %
+       over ten samples.
+     - breaks err_16m_20u_mismatch
+     - F is one unit of the same w=5 l=16 pfet as every IB unit and the G copy (81 units, common-centroid); the fold is two strings of two w=4 l=20 nfets a side with a cascode holding its diode drain at vf.
+     - ``make fbchain SEED=1..6`` (spread of each ratio),
+       ``err_16m_20u_mismatch``. ``make fbchain SEED=1..6`` at tt: IB units over IF 0.40 % sigma each, G copy 0.44 %, fold 0.27 %, iout closed on an ideal squarer 0.21 %; the 1:8 isq copy inside the squarer is unchopped and was not sampled. <<err_16m_20u_mismatch>>.
+   * - 14
+     - Ripple at ss_cold, 3.06 %, where tau is shortest.
+     - breaks ripple_4m
+     - tau set by the gate capacitance of the 82 mirror units plus 3.6 pF of MIM, 5.4 us at ss_cold and 6.1 us at tt before the MIM was added.
+     - ``make fbchain`` (tau at tt and ss_cold), ``ripple_4m``. ``make fbchain``: tau 6.1 us (tt), 5.4 us (ss_cold), 6.6 us (ss_hot), 6.6 us (ff_hot) before the MIM was added; 7.4 us at ss_hot with it. <<ripple_4m>>.
+   * - 15
+     - CI time: 422 CPU minutes, about 211 minutes on two cores against 120.
+     - nothing lands
+     - A 1 ns maximum step, benches only as long as their rows need, and a
+       sequencer hold only as long as the loop needs to settle. .ci/run prints
+       the CPU minutes of the sign-off run.
+     - The CPU time printed by .ci/run. <<ci_time>>
+   * - 16
+     - Chop edges charge isq: each edge put 59 fC into isq at 5 uA (101 fC with
+       the mirror units), +13 to +23 % of isq, because the non-overlap gap
+       shorted os to the gates while os sat 0.2 to 0.5 V above them.
+     - breaks err_16m_5u and test_ratio
+     - The os servo holds os at the gate level; bootstrapped drain switches; both switch sets driven from ph1 and ph1b.
+     - ``make sqedge`` (charge per edge and effect on isq at 5 and 20 uA, edge
+       at zero crossing and at the X peak). ``make sqedge`` at tt: -1.1 fC per edge at 5 uA at the zero crossing (-0.19 % of isq), -1.7 fC at the X peak (-0.30 %); at 20 uA -5.0 fC (-0.27 %) and -9.5 fC (-0.51 % against 0.5 %). Not run at the other corners.
+   * - 17
+     - Ic at os goes negative: isq is -Ic at every zero crossing, which the
+       source-only isq path clips (+1.8 % at 5 uA).
+     - breaks err_16m_5u
+     - Ic/8 is fed into vf, after the average.
+     - ``make fbchain`` (Ic/8 at vf over the corners), ``err_16m_5u``. ``make fbchain``: Ic/8 60.3 to 62.7 nA over the four corners, 3.6 % sigma over six samples against about 2.4 % wanted.
+   * - 18
+     - A signal-following I0 alone cannot hold both the mirror pole and the
+       offset with the source's 0.1 pF on the mirror node.
+     - breaks the 5 uA rows
+     - A common-gate lvt device at the pin (w=30 l=0.35), cascoded mirror units, I0 following IB.
+     - ``make pinz`` at ss_hot, ``make inblock``. ``make pinz``: mirror-node pole with the source's 0.1 pF 119 to 148 MHz at the trough over the corners, 120 MHz at ss_hot; 117 MHz at the fast, hot, low-supply crossing (listed).
+   * - 19
+     - DC through the source's 1 Mohm: the pin at 0.6 to 1.0 V draws 0.6 to
+       1.0 uA, which X carries in every state (+1.4 to +3.9 % at 5 uA).
+     - breaks err_16m_5u
+     - Not fixed: the servo on the mean of X is not built. The pin sits at 0.28 to 0.34 V, so the 1 Mohm draws about 0.3 uA, and the mean of X is 0.31 to 0.67 uA over the corners.
+     - ``make inblock`` (offset common to the states), ``err_16m_5u``. ``make inblock``: mean of X 0.31 to 0.67 uA over the corners. <<err_16m_5u>>.
+   * - 20
+     - Supply budget: a full-scale fold for I0 adds 28 uA and leaves 237 to
+       250 uA.
+     - breaks idd_on
+     - I0 follows IB, the floor detector's replica is one unit at IF, Ic costs 5 uA.
+     - ``idd_on``. <<idd_on>>
+   * - 21
+     - Sum-node window priced with the slope of a device at 30 uA, while the
+       slope at 5 uA is many times steeper.
+     - breaks err_16m_5u
+     - os held by a servo (a symmetric OTA trimming the level shift of the fast isq path).
+     - ``make sqlaw``, ``make sqedge``. ``make sqlaw``: os within about 15 mV of the gate level at the middle and high levels, 40 to 100 mV at the smallest isq of each case.
+   * - 22
+     - The loop's drain switches do not conduct at the loop's levels: ga, gb
+       and os sit at 0.96 to 1.25 V at ss_cold, where a pfet switch with a
+       grounded gate needs about 1.3 V and an lvt nfet with its gate at vdd
+       pinches off.
+     - breaks every error row at ss_cold
+     - Bootstrapped lvt nfet drain switches; the keeper pfet of each bootstrap is l=2 so the boost starts on every edge.
+     - ``make sqlaw`` at ss_cold, ``err_16m_20u``. ``make sqlaw`` at ss_cold: 1.85 % worst converged error. <<err_16m_20u>>.
+   * - 23
+     - The 2*I0 return at sb's lowest point: at sa = 0.35 V sb falls to about
+       0.17 V while the return carries 60 uA.
+     - breaks err_16m_20u_tt
+     - sa at about 0.45 V; sinks cascoded with lvt devices. The input's 2*I0 return at sb is not cascoded.
+     - ``make sqlaw`` (lowest sb), ``err_16m_20u``. ``make sqlaw``: lowest sb 0.25 V at ff_hot.
+   * - 24
+     - A 1 ns rotation overlap misses the edge budget: X falls by I0 - iin
+       during the overlap, about 2e-19 A²s per edge against 6e-20.
+     - breaks err_16m_5u
+     - Rotation on every fourth chop_clk edge.
+     - ``make inblock`` (glitch area per edge). ``make inblock`` as in finding 11.
+   * - 25
+     - Chop edges lose isq when a signal is present: the new signal devices
+       start from the old diode gates, up to -0.9 % of the output at 5 uA.
+     - breaks err_16m_5u, phase term in flat_24m_vs_4m
+     - Both drain-switch sets driven from ph1 and ph1b so roles change at one edge.
+     - ``make sqedge`` with the edge at the X peak. ``make sqedge``: -0.30 % at 5 uA with the edge at the X peak, -0.51 % at 20 uA.
+   * - 26
+     - No speed budget at 5 uA: mirror node, cascode source, gate-node lag and
+       sb add to -3 to -4 % at 16 MHz, ss_hot.
+     - breaks err_16m_5u
+     - Pin cascode and small mirror units (w=16 l=0.6) for the pole; no separate speed row yet.
+     - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. <<err_16m_5u>>.

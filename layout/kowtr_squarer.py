@@ -244,7 +244,11 @@ def build(path):
 
     # TRUNKS
     # Local trunks of the bootstrap cells stand left of the rings, the others right of them.
-    columns = trunk_columns(nets(), max(ring[2] for ring in rings) + 1.0)
+    # The trunks run the whole height of the block, so they stand wide apart. df, the sink
+    # gate, comes first with vss beside it, far from gq, lf and their capacitor, because a
+    # few femtofarads from the isq swing onto df cost several percent of the output.
+    order = ["df", "vss"] + [net for net in nets() if net not in ("df", "vss")]
+    columns = trunk_columns(order, max(ring[2] for ring in rings) + 1.0, pitch=2.0)
     local = {f"{net}_{boot}": -1.5 - index * 0.8 for boot in BOOTS for index, net in enumerate(LOCAL)}
     ends = {}
     for section, ring in zip(sections, rings):

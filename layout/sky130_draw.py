@@ -275,8 +275,8 @@ class Array:
         return left, bottom, right, top
 
 
-def trunk_columns(nets, x_start):
-    return {net: x_start + index * TRUNK_PITCH for index, net in enumerate(nets)}
+def trunk_columns(nets, x_start, pitch=TRUNK_PITCH):
+    return {net: x_start + index * pitch for index, net in enumerate(nets)}
 
 
 def draw_trunks(out, columns, ends, bottom, top, pins=()):
