@@ -115,7 +115,7 @@ Layout
 Both drawn blocks pass Magic and KLayout DRC and netgen LVS in their sign-off
 configurations. The feedback mirror (19,061 um²) is a 9 x 9 grid of units,
 point-symmetric about F, ringed by dummies and tap strips. The squarer
-(31,089 um²) has its loop and its sink cascodes as cross-quads with dummies, the
+(46,056 um²) has its loop and its sink cascodes as cross-quads with dummies, the
 isq units on a 3 x 3 grid about the output unit, and each bootstrap as a local
 cell beside the switch it drives.
 
@@ -141,4 +141,21 @@ revision 3 replace them.
 Known limits
 ------------
 
-@@LIMITS@@
+- The squarer is drawn and passes DRC and LVS, but with its extraction the
+  converter reads about -12 % at tt against -4 % on its schematic, and the
+  cause is not found. The converter rows therefore run with the squarer's
+  schematic, loaded with the extracted totals of its nets to ground, and the
+  feedback mirror's extraction.
+- The servo on the mean of X is not built. The mean of X is 0.31 to 0.67 uA
+  over the corners, and the state offsets are 0.83 uA sigma against 0.7 uA.
+- The 1:8 isq copy inside the squarer is neither chopped nor sized for
+  matching.
+- The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 %, and
+  one Ic does not cover cold and hot corners alike.
+- With no input, IF cycles between about 30 and 180 nA instead of resting on the
+  floor.
+- At the ss_cold crossing with low-resistance poly, sa sits at 0.35 V, below its
+  0.40 V window, because its level is set by a poly resistor.
+- There is no real-number model yet, and the sequencer has not been through the
+  OpenROAD flow.
+- Every row that is not met is listed with its figure in ``signoff/pending``.

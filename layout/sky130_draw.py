@@ -57,20 +57,13 @@ class Drawing:
 
     def contacts(self, layer, left, bottom, right, top, size, pitch, along):
         # a centred row of square cuts along x or y inside the given span
-        if along == "y":
-            count = max(1, int((top - bottom - size) / pitch + 1e-9) + 1)
-            start = (bottom + top) / 2 - (count - 1) * pitch / 2
-            x = snap((left + right) / 2)
-            for k in range(count):
-                y = snap(start) + k * pitch
-                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        else:
-            count = max(1, int((right - left - size) / pitch + 1e-9) + 1)
-            start = (left + right) / 2 - (count - 1) * pitch / 2
-            y = snap((bottom + top) / 2)
-            for k in range(count):
-                x = snap(start) + k * pitch
-                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        low, high = (bottom, top) if along == "y" else (left, right)
+        across = snap((left + right) / 2) if along == "y" else snap((bottom + top) / 2)
+        count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+        start = snap((low + high) / 2 - (count - 1) * pitch / 2)
+        for k in range(count):
+            x, y = (across, start + k * pitch) if along == "y" else (start + k * pitch, across)
+            self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, x, y):
         # narrow in x so that the pads of a short device's source and drain keep apart
