@@ -73,7 +73,8 @@ Results
 -------
 
 The figure of every row at every corner is in the table of the README, from one
-whole sign-off run with the squarer and the feedback mirror extracted. The block
+whole sign-off run with the squarer extracted and the feedback mirror on its
+schematic. The block
 figures below come from the block benches (``make NAME CORNER=...``, plain
 ngspice on the schematic of one leaf).
 
@@ -141,11 +142,11 @@ revision 3 replace them.
 Known limits
 ------------
 
-- The squarer is drawn and passes DRC and LVS, but with its extraction the
-  converter reads about -12 % at tt against -4 % on its schematic, and the
-  cause is not found. The converter rows therefore run with the squarer's
-  schematic, loaded with the extracted totals of its nets to ground, and the
-  feedback mirror's extraction.
+- The feedback mirror is drawn and passes DRC and LVS, but with its extraction
+  the converter reads about -10 % at tt against -4 % on its schematic, with a
+  5 uA ripple on iout. The converter rows therefore run with the mirror's
+  schematic, loaded with the extracted totals of vf and gout to ground, and the
+  squarer's extraction.
 - The servo on the mean of X is not built. The mean of X is 0.31 to 0.67 uA
   over the corners, and the state offsets are 0.83 uA sigma against 0.7 uA.
 - The 1:8 isq copy inside the squarer is neither chopped nor sized for

@@ -130,7 +130,7 @@ column are those of the runs named there.
        as ``pin_rms_ua`` and ``pin_ac_pct`` and never used as the reference.
      - Every error row; rmserr tests in which a spiky, alternating pin column
        leaves the figure unchanged and a source of the wrong amplitude moves it.
-       The first cut reads +35.3 % at 5 uA against the source (``make rms16_5u`` at tt, schematic). Now <<err_16m_5u>>.
+       The first cut reads +35.3 % at 5 uA against the source (``make rms16_5u`` at tt, schematic). Now ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).
    * - 9
      - Headroom at ss_cold: the follower that set sa followed the lvt
        threshold, sa sat at 0.53 V, the highest loop gate at 1.57 V, and the IB
@@ -138,7 +138,7 @@ column are those of the runs named there.
      - breaks err_16m_20u
      - sa set by a 5 uA replica on a high-resistance poly resistor (0.40 to 0.49 V), loop W 3.5 L 1.4, bootstrapped lvt drain switches.
      - ``make sqlaw`` at the four corners (highest gate, lowest sb, sa level),
-       ``err_16m_20u`` at ss_cold. ``make sqlaw``: highest gate 1.31 V (tt), 1.31 V (ss_cold), 1.44 V (ss_hot, 0.03 V over the ceiling), 1.28 V (ff_hot); lowest sb 0.25 to 0.33 V; sa 0.40 to 0.49 V, and 0.35 V at the ss_cold crossing with low-resistance poly (listed). <<err_16m_20u>>.
+       ``err_16m_20u`` at ss_cold. ``make sqlaw``: highest gate 1.31 V (tt), 1.31 V (ss_cold), 1.44 V (ss_hot, 0.03 V over the ceiling), 1.28 V (ff_hot); lowest sb 0.25 to 0.33 V; sa 0.40 to 0.49 V, and 0.35 V at the ss_cold crossing with low-resistance poly (listed). ``err_16m_20u`` reads -4.2 % (ss_cold) to -16.3 % (ss_hot) (same run).
    * - 10
      - Square law at low level: the loop's converged error at 5 uA with ideal
        drain levels was +7.3 to +9.0 % (W/L 1.43), plus the drain offset of os
@@ -147,7 +147,7 @@ column are those of the runs named there.
      - Ic of 0.49 uA fed into vf as Ic/8 from the reference, os held at the mean gate level by a servo, cascoded sinks that exchange through their cascode gates.
      - ``make sqlaw`` (converged error at 5, 7, 10, 14 and 20 uA and at the two
        test squares, with and without Ic), ``err_16m_5u``, ``test_ratio``.
-       ``make sqlaw``, converged error with Ic 0.49 uA: -1.75 to +1.85 % over 5 to 20 uA at the four corners (1.85 % at ss_cold, 10 uA, against 1.7 %); test squares -0.80 to +2.81 %. Without Ic: up to +14.0 % at 5 uA. <<err_16m_5u>>; <<test_ratio>>.
+       ``make sqlaw``, converged error with Ic 0.49 uA: -1.75 to +1.85 % over 5 to 20 uA at the four corners (1.85 % at ss_cold, 10 uA, against 1.7 %); test squares -0.80 to +2.81 %. Without Ic: up to +14.0 % at 5 uA. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted); ``test_ratio`` is met at every corner, 2.020 to 2.029 (same run).
    * - 11
      - Rotation edges: the incoming unit's drain floated and two units shared
        the diode role for about 2 ns, so X fell by about 42 uA at every edge
@@ -162,7 +162,7 @@ column are those of the runs named there.
      - breaks the mismatch rows at 5 uA
      - Pin cascode keeps the source capacitance off the mirror node, and I0 follows IB (I0 = 32*IF plus a 3 uA floor). The servo on the mean of X is not built: no sense point was found inside the input block.
      - ``make inblock SEED=1..6`` (offset of each state), ``err_16m_5u_mismatch``,
-       ``test_ratio_mismatch``. ``make inblock SEED=1..6`` at tt: state offsets 0.83 uA sigma against 0.7 uA, worst 1.81 uA; common mean of X 0.48 uA with 0.13 uA sigma. <<err_16m_5u_mismatch>>; <<test_ratio_mismatch>>.
+       ``test_ratio_mismatch``. ``make inblock SEED=1..6`` at tt: state offsets 0.83 uA sigma against 0.7 uA, worst 1.81 uA; common mean of X 0.48 uA with 0.13 uA sigma. ``err_16m_5u_mismatch`` reads -20.2 to -14.8 % (same run); ``test_ratio_mismatch`` reads 1.994 to 2.080 over five samples, and the sixth stopped in d_cosim (same run).
    * - 13
      - Unchopped low-current chain: the 1:8 isq copy, the W 1 L 0.5 nfet fold
        onto vf (about 13 % sigma at 0.9 uA) and F alone gave -13.8 to +14.2 %
@@ -170,19 +170,19 @@ column are those of the runs named there.
      - breaks err_16m_20u_mismatch
      - F is one unit of the same w=5 l=16 pfet as every IB unit and the G copy (81 units, common-centroid); the fold is two strings of two w=4 l=20 nfets a side with a cascode holding its diode drain at vf.
      - ``make fbchain SEED=1..6`` (spread of each ratio),
-       ``err_16m_20u_mismatch``. ``make fbchain SEED=1..6`` at tt: IB units over IF 0.40 % sigma each, G copy 0.44 %, fold 0.27 %, iout closed on an ideal squarer 0.21 %; the 1:8 isq copy inside the squarer is unchopped and was not sampled. <<err_16m_20u_mismatch>>.
+       ``err_16m_20u_mismatch``. ``make fbchain SEED=1..6`` at tt: IB units over IF 0.40 % sigma each, G copy 0.44 %, fold 0.27 %, iout closed on an ideal squarer 0.21 %; the 1:8 isq copy inside the squarer is unchopped and was not sampled. ``err_16m_20u_mismatch`` reads -7.85 to -3.29 % over ten samples, against -13.8 to +14.2 % for the first cut (same run).
    * - 14
      - Ripple at ss_cold, 3.06 %, where tau is shortest.
      - breaks ripple_4m
      - tau set by the gate capacitance of the 82 mirror units plus 3.6 pF of MIM, 5.4 us at ss_cold and 6.1 us at tt before the MIM was added.
-     - ``make fbchain`` (tau at tt and ss_cold), ``ripple_4m``. ``make fbchain``: tau 6.1 us (tt), 5.4 us (ss_cold), 6.6 us (ss_hot), 6.6 us (ff_hot) before the MIM was added; 7.4 us at ss_hot with it. <<ripple_4m>>.
+     - ``make fbchain`` (tau at tt and ss_cold), ``ripple_4m``. ``make fbchain``: tau 6.1 us (tt), 5.4 us (ss_cold), 6.6 us (ss_hot), 6.6 us (ff_hot) before the MIM was added; 7.4 us at ss_hot with it. ``ripple_4m`` reads 2.7 to 5.6 % (same run), now set by the rotation ripple rather than tau.
    * - 15
      - CI time: 422 CPU minutes, about 211 minutes on two cores against 120.
      - nothing lands
      - A 1 ns maximum step, benches only as long as their rows need, and a
        sequencer hold only as long as the loop needs to settle. .ci/run prints
        the CPU minutes of the sign-off run.
-     - The CPU time printed by .ci/run. <<ci_time>>
+     - The CPU time printed by .ci/run. 218 CPU minutes, 30 minutes on 8 cores, for the sign-off run of commit c371551, against 150; listed as ci_time
    * - 16
      - Chop edges charge isq: each edge put 59 fC into isq at 5 uA (101 fC with
        the mirror units), +13 to +23 % of isq, because the non-overlap gap
@@ -208,13 +208,13 @@ column are those of the runs named there.
        1.0 uA, which X carries in every state (+1.4 to +3.9 % at 5 uA).
      - breaks err_16m_5u
      - Not fixed: the servo on the mean of X is not built. The pin sits at 0.28 to 0.34 V, so the 1 Mohm draws about 0.3 uA, and the mean of X is 0.31 to 0.67 uA over the corners.
-     - ``make inblock`` (offset common to the states), ``err_16m_5u``. ``make inblock``: mean of X 0.31 to 0.67 uA over the corners. <<err_16m_5u>>.
+     - ``make inblock`` (offset common to the states), ``err_16m_5u``. ``make inblock``: mean of X 0.31 to 0.67 uA over the corners. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).
    * - 20
      - Supply budget: a full-scale fold for I0 adds 28 uA and leaves 237 to
        250 uA.
      - breaks idd_on
      - I0 follows IB, the floor detector's replica is one unit at IF, Ic costs 5 uA.
-     - ``idd_on``. <<idd_on>>
+     - ``idd_on``. ``idd_on`` reads 231 uA at tt (same run)
    * - 21
      - Sum-node window priced with the slope of a device at 30 uA, while the
        slope at 5 uA is many times steeper.
@@ -228,7 +228,7 @@ column are those of the runs named there.
        pinches off.
      - breaks every error row at ss_cold
      - Bootstrapped lvt nfet drain switches; the keeper pfet of each bootstrap is l=2 so the boost starts on every edge.
-     - ``make sqlaw`` at ss_cold, ``err_16m_20u``. ``make sqlaw`` at ss_cold: 1.85 % worst converged error. <<err_16m_20u>>.
+     - ``make sqlaw`` at ss_cold, ``err_16m_20u``. ``make sqlaw`` at ss_cold: 1.85 % worst converged error. ``err_16m_20u`` reads -4.2 % (ss_cold) to -16.3 % (ss_hot) (same run).
    * - 23
      - The 2*I0 return at sb's lowest point: at sa = 0.35 V sb falls to about
        0.17 V while the return carries 60 uA.
@@ -252,4 +252,4 @@ column are those of the runs named there.
        sb add to -3 to -4 % at 16 MHz, ss_hot.
      - breaks err_16m_5u
      - Pin cascode and small mirror units (w=16 l=0.6) for the pole; no separate speed row yet.
-     - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. <<err_16m_5u>>.
+     - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).

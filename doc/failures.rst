@@ -186,26 +186,26 @@ about 40 us at ss_hot and ff_hot instead of resting on the floor, because the
 floor detector's delay works against the 15 uA preset. IF never reaches zero.
 This is not fixed.
 
-Converter error with the squarer extracted
-------------------------------------------
+Converter error with the drawn blocks extracted
+-----------------------------------------------
 
-With the drawn squarer in the converter, ``rms16`` at tt read -11.1 %, against
--3.8 % with the squarer's schematic and -3.9 % with only the feedback mirror
-extracted (converter transients of 20 us at tt, 2 ns step, outside sign-off).
-The output also carried about 5 uA peak to peak at the signal rate and was still
-rising at 20 us. The device lists of schematic and extraction agree. Runs on the
-extraction showed where the loss sits:
+With both drawn blocks extracted, ``rms16`` at tt read -11.1 % against -3.8 % on
+the schematics, and iout carried about 5 uA peak to peak. Converter transients
+of 20 us at tt (2 ns step, outside sign-off) separated the two blocks:
 
-- without any extracted capacitor, -4.3 %;
-- with every net's extracted capacitance put to ground instead, -4.6 %;
-- without the single 11.7 fF coupling between df (the sink gate) and lf (the
-  fast isq path), -4.6 %.
+- squarer extracted, feedback mirror on its schematic: -3.9 %;
+- feedback mirror extracted, squarer on its schematic: -9.7 %, with the ripple;
+- both on their schematics, with every extracted net capacitance of the squarer
+  put to ground: -4.6 %.
 
-Three changes were tried and recorded. A longer bootstrap keeper (l=2) and
-bootstrap capacitors of 9 x 9 um left -11.3 %. Trunks 2 um apart with df first,
-beside vss, took the df coupling to lf below 0.1 fF and to gq to 1.4 fF, and
-read -12.6 %. A sink-gate capacitor of 14 x 14 um instead of 10 x 10 read
--12.6 % extracted and -4.3 % on the schematic, so it was taken back. The
-mechanism is not found. The squarer's extraction is therefore held back from
-the converter benches, whose squarer nets carry the extracted totals to ground
-as wire loads, and the item stays open.
+Before the runs were separated, three changes were made to the squarer: a longer
+bootstrap keeper with 9 x 9 um bootstrap capacitors, trunks 2 um apart with the
+sink gate df first beside vss, and a larger sink-gate capacitor (taken back).
+Each left the error between -11.3 and -12.6 %, because the loss sits in the
+mirror's extraction. The mirror's rows are strapped on met2 side by side across
+190 um, so the unit groups u1 to u4 couple 140 to 180 fF to each other and to
+gout, and about 40 fF each to vf, while every chop exchange moves the u nodes.
+That is the likely path into gout and vf, but no run has confirmed it yet. The
+mirror's extraction is held back from the converter benches, whose vf and gout
+carry the mirror's extracted totals to ground as wire loads, and the item stays
+open. With those loads and the squarer extracted, ``rms16`` read -5.7 % at tt.

@@ -14,8 +14,10 @@ SystemVerilog sequencer let a production tester check the converter without a
 
 The circuits are hand-written SPICE on sky130 nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 cap_mim_m3_1 and one high-resistance poly resistor, one leaf block a file in `ip/`.
-The squarer and the feedback mirror are drawn by klayout.db scripts in `layout/`,
-and every converter bench simulates their extraction.
+The squarer and the feedback mirror are drawn by klayout.db scripts in `layout/`.
+Every converter bench simulates the squarer's extraction. The feedback mirror's
+extraction is held back from the converter (see the results), so its schematic
+stands there with its extracted wiring totals as loads.
 
 ## Block diagram
 
@@ -29,7 +31,40 @@ and every converter bench simulates their extraction.
 
 ## Results
 
-@@RESULTS@@
+Figures come from one whole `signoff run` (the CI run of commit c371551), with
+the squarer simulated from its extracted layout and every other leaf, the feedback
+mirror included, from its schematic with estimated wire loads. The feedback
+mirror's own extraction is held back from the converter: with it, `rms16` read
+-9.7 % at tt (see `doc/failures.rst`).
+
+| Row | tt | ss_cold | ss_hot | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| err_16m_20u_tt | -5.08 % | | | | within 2 % at tt | unmet |
+| err_16m_20u | -5.08 % | -4.15 % | -16.3 % | -6.61 % | within 4 % | unmet |
+| err_16m_20u_mismatch | -7.85 to -3.29 % (10 samples) | | | | within 4 % | unmet |
+| err_16m_5u | -16.1 % | -14.6 % | -19.4 % | -1.93 % | within 6 % | unmet |
+| flat_24m_vs_4m | -4.12 % | -3.58 % | -31.2 % | -5.42 % | within 5 % | unmet |
+| ripple_4m | 3.53 % | 3.90 % | 5.56 % | 2.70 % | below 2 % | unmet |
+| settle_20us | -0.97 % | -0.61 % | -2.62 % | -0.27 % | within 2 % | unmet |
+| startup | -81.6 % | -87.1 % | -72.2 % | -43.6 % | within 2 % | unmet |
+| loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
+| squarer_step | 11.3 % | 9.56 % | 7.69 % | 12.9 % | below 10 % | unmet |
+| test_ratio | 2.029 | 2.020 | 2.021 | 2.020 | 2.00 within 4 % | met |
+| test_ratio_mismatch | 1.994 to 2.080 (5 samples), sample 6 stopped in d_cosim | | | | 2.00 within 4 % | unmet |
+| idd_on | 231 uA | | | | below 250 uA at tt | met |
+| idd_off_85c | 1.89 uA | 1.57 uA | 1.57 uA | 2.23 uA | below 1 uA at 85 C | unmet |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | | | | 0 | met |
+| err_16m_5u_mismatch (project) | -20.2 to -14.8 % (4 samples) | | | | within 6 % | unmet |
+| ripple_4m_chop1m_mismatch (project) | 4.73 to 5.90 % (4 samples) | | | | below 2 % | unmet |
+| crest3_tt (stretch) | -59.7 % | | | | within 5 % | printed |
+| kowtr_squarer sq_law (extracted, own configuration) | 5.23 % | 7.36 % | 1.98 % | 2.35 % | -0.1 to 9.4 % | met |
+| kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 15.978 to 16.011 over the corners | | | | 16 within 1 % | met |
+
+Both drawn blocks pass Magic and KLayout DRC and netgen LVS, and the layout fault
+is caught. The model, the sequencer's OpenROAD flow and their rows are not built
+yet. `signoff/pending` lists every unmet row and open part with its figure and
+reason, and CI prints it. Until it is empty the verdict is SIGNOFF OPEN, not
+SIGNOFF PASS.
 
 ## Pins
 
@@ -76,7 +111,10 @@ kit under `PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, patch,
 numpy, pytest), and `make test` installs numpy and pytest itself where they are
 missing.
 
-@@CPU@@
+The whole sign-off run of commit c371551 took 218 CPU minutes (30 minutes on 8
+cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
+machine. `.ci/run` prints the figure of every run, and `signoff/pending` lists it
+as ci_time.
 
 ## Layout of the repository
 
