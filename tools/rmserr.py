@@ -169,9 +169,9 @@ def measure_error(args):
     # The pin current carries the converter's own kickback, so it is printed only.
     if args.pin:
         pin = columns[args.pin]
-        pin_mean = mean(time, pin, start, end)
-        pin_ac = math.sqrt(max(mean(time, pin * pin, start, end) - pin_mean**2, 0.0))
-        figures += [("pin_rms_ua", rms(time, pin, start, end) * MICRO), ("pin_ac_pct", 100 * (pin_ac / source - 1))]
+        pin_square = max(mean(time, pin * pin, start, end), 0.0)
+        pin_ac = math.sqrt(max(pin_square - mean(time, pin, start, end) ** 2, 0.0))
+        figures += [("pin_rms_ua", math.sqrt(pin_square) * MICRO), ("pin_ac_pct", 100 * (pin_ac / source - 1))]
     return figures
 
 
