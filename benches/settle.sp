@@ -4,7 +4,7 @@ KOWTR settling after enable, 20 uA peak at 16 MHz
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 2n 30u
+tran 3n 30u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -4,7 +4,7 @@ KOWTR loop start-up, input 20 us after enable
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 2n 50u
+tran 3n 50u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

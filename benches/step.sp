@@ -7,7 +7,7 @@ isig2 0 nsig sin(0 10u {freq} {tstep})
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 2n 30u
+tran 3n 30u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -4,7 +4,7 @@ KOWTR supply current, enabled at 20 uA peak and powered down
 
 .control
 save i(vdd)
-tran 2n 16u
+tran 3n 16u
 meas tran idd_on avg i(vdd) from=10u to=16u
 let idd_on_ua = -idd_on*1e6
 print idd_on_ua
@@ -12,7 +12,7 @@ print idd_on_ua
 * power-down, enable never rises and the reference stays off
 alterparam ten=1
 reset
-tran 2n 4u
+tran 3n 4u
 meas tran idd_off avg i(vdd) from=2.5u to=4u
 let idd_off_ua = -idd_off*1e6
 print idd_off_ua

@@ -51,7 +51,7 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
 .control
 save i(vmi) i(vmo) v(test_en)
-tran 2n 42.5u
+tran 3n 42.5u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

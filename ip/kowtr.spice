@@ -1,9 +1,9 @@
 .subckt kowtr vdd vss iin iout ibias en chop_clk test_en b0 b1 pol
 * TOP LEVEL
 * Leaf blocks and the estimated wire loads between them. The loads are placed as
-* plain capacitors because they stand for routing, not for devices. The squarer is
-* simulated from its extraction. The feedback mirror's nets carry the totals of its own
-* extraction, to ground, while its schematic stands in the converter.
+* plain capacitors because they stand for routing, not for devices. The squarer
+* and the feedback mirror are simulated from their extraction, which carries their own
+* wiring, so the loads here stand only for the routing between blocks.
 
 xbias vdd vss ibias en enb vbn vbp vcp kowtr_bias
 xclk vdd vss chop_clk en ph1 ph1b ph2 ph2b r0 r0b r1 r1b r2 r2b kowtr_clkgen
@@ -20,8 +20,8 @@ cw_sb sb vss 15f
 cw_ga ga vss 11f
 cw_gb gb vss 11f
 cw_os os vss 14f
-cw_vf vf vss 960f
-cw_gout gout vss 406f
+cw_vf vf vss 30f
+cw_gout gout vss 20f
 cw_iq iq vss 15f
 cw_iout iout vss 20f
 cw_ph1 ph1 vss 40f

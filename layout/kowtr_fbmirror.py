@@ -3,32 +3,24 @@ import sys
 from sky130_draw import Array, Drawing, draw_trunks, guard_ring, trunk_columns
 
 # UNIT ARRAY
-# F and its 80 copies, all of one unit size, on a 9 x 9 grid that is point-symmetric
-# about F, so every group has its centroid on F. A ring of dummies closes the array.
-GROUPS = {"a": "u1", "b": "u2", "c": "u3", "d": "u4", "e": "gout"}
-PATTERN = [
-    "eabcdeabc",
-    "deabcdeab",
-    "cdeabcdea",
-    "bcdeabcde",
-    "abcdFdcba",
-]
+# F and its 80 copies, all of one unit size. Each group of 16 fills two rows of 8, one
+# above F and its mirror below, so every group has its centroid on F. A row holds one
+# drain net only: with every group in every row the met2 straps of u1 to u4 ran side by
+# side along all rows, and their 0.4 pF each loaded ga and gb through the switches (the
+# converter read -13 % at tt with that extraction). gout's rows sit next to F.
+ORDER = ["u1", "u2", "u3", "u4", "gout"]
+UNITS = 8
 
 
 def unit_rows():
-    top = [list(row) for row in PATTERN[:4]]
-    centre = list(PATTERN[4])
-    bottom = [row[::-1] for row in reversed(top)]
-    rows = []
-    for row in top + [centre] + bottom:
-        devices = ["dummy"]
-        for key in row:
-            if key == "F":
-                devices.append(("fd", "vf", "vdd"))
-            else:
-                devices.append((GROUPS[key], "vf", "vdd"))
-        rows.append(devices + ["dummy"])
-    return [["dummy"] * 11] + rows + [["dummy"] * 11]
+    """(devices, shift) from top to bottom, with a ring of dummies."""
+    edge = ["dummy"] * (UNITS + 2)
+    group = lambda net: ["dummy"] + [(net, "vf", "vdd")] * UNITS + ["dummy"]
+    # F's row has one column fewer and sits half a pitch right, so F is on the centre line
+    centre = ["dummy"] * (UNITS // 2) + [("fd", "vf", "vdd")] + ["dummy"] * (UNITS // 2)
+    top = [group(net) for net in ORDER]
+    return [(edge, 0.0)] + [(row, 0.0) for row in top] + [(centre, 0.5)] + \
+        [(row, 0.0) for row in reversed(top)] + [(edge, 0.0)]
 
 
 # EXCHANGE SWITCHES (drain, gate, source as in the schematic)
@@ -44,8 +36,8 @@ NETS = PORTS + ["u1", "u2", "u3", "u4", "fd"]
 def build(path):
     out = Drawing("kowtr_fbmirror")
     units = Array(out, "p", 5.0, 16.0, 17.4, 0.0, 0.0)
-    for row in unit_rows():
-        units.add_row(row)
+    for row, shift in unit_rows():
+        units.add_row(row, shift=shift, spread=True)
     left, bottom, right, top = units.extent()
 
     # switches and cascode sit at the trunk end, which keeps ga, gb and os short
@@ -61,7 +53,7 @@ def build(path):
 
     ring = guard_ring(out, "n", left, bottom, right, top)
     units.tap_strips("n", left, right)
-    columns = trunk_columns(NETS, ring[2] + 1.0)
+    columns = trunk_columns(NETS, ring[2] + 1.0, pitch=1.6)  # spaced: u1 to u4 swing
     ends = units.draw("vdd", columns)
     for section in (switches, cascode):
         for net, ys in section.draw("vdd", columns).items():

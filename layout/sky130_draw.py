@@ -188,9 +188,14 @@ class Array:
         self.row_pitch = width + 2 * (POLY_CONTACT_GAP + CONTACT + 0.08) + 1.0
         self.rows = []
 
-    def add_row(self, devices):
-        """devices: list of (drain, gate, source) nets, or 'dummy' for one tied to the rail."""
+    def add_row(self, devices, shift=0.0, spread=False):
+        """devices: list of (drain, gate, source) nets, or 'dummy' for one tied to the rail.
+        shift moves the row right by a fraction of the pitch. spread puts the row's straps
+        on tracks as far apart as the device allows, with the rail on top, next to the gate
+        strap, where it shields the others."""
         self.rows.append(devices)
+        self.shifts = getattr(self, "shifts", []) + [shift]
+        self.spreads = getattr(self, "spreads", []) + [spread]
 
     def tracks(self):
         count = int((self.width - TRACK) / TRACK_PITCH + 1e-9) + 1
@@ -212,6 +217,11 @@ class Array:
                         row_nets.append(net)
             if len(row_nets) > len(slots):
                 raise ValueError(f"row {row_index} needs {len(row_nets)} tracks, {len(slots)} fit")
+            track = {net: slots[k] for k, net in enumerate(row_nets)}
+            if self.spreads[row_index] and len(row_nets) > 1:
+                order = [net for net in row_nets if net != rail] + [rail] * (rail in row_nets)
+                step = (len(slots) - 1) / (len(order) - 1)
+                track = {net: slots[round(k * step)] for k, net in enumerate(order)}
             gates = {rail if entry == "dummy" else entry[1] for entry in row}
             gates.discard(rail)
             if len(gates) > 1:
@@ -219,13 +229,13 @@ class Array:
             gate_net = gates.pop() if gates else rail
             right = self.x0
             for column, entry in enumerate(row):
-                x = self.x0 + column * self.pitch
+                x = self.x0 + (column + self.shifts[row_index]) * self.pitch
                 device = Device(self.kind, self.width, self.length, x, y)
                 device.draw(self.out)
                 self.devices.append((device, entry))
                 drain, gate, source = (rail, rail, rail) if entry == "dummy" else entry
                 for net, side in ((drain, "d"), (source, "s")):
-                    self.out.via(device.terminal_x(side), y + slots[row_nets.index(net)])
+                    self.out.via(device.terminal_x(side), y + track[net])
                 gate_y = device.gate_strap_y("top")
                 if entry == "dummy":
                     # the dummy gate meets its own source strap on met1
@@ -239,7 +249,7 @@ class Array:
                 right = device.right
             # straps out to the trunks
             for net in row_nets:
-                track_y = y + slots[row_nets.index(net)]
+                track_y = y + track[net]
                 ends.setdefault(net, []).append(track_y)
                 self.out.box("met2", self.x0 - self.pitch / 2, track_y - TRACK / 2, trunks[net], track_y + TRACK / 2)
             gate_y = y + self.width / 2 + POLY_CONTACT_GAP + CONTACT / 2
