@@ -11,6 +11,7 @@ xcgoff vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * pin clamp
 * Takes the input current while I0 is still small after enable.
 xclamp iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the normal pin level
+xpdn iin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns both halves of the signal to ground in power-down
 
 * MIRROR UNITS
 * Unit k is the diode while rk is high and copies into sb while rkb is high. The
