@@ -68,7 +68,7 @@ pending:
 	@cat signoff/pending
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): pydeps seq-image
+$(BENCHES): pydeps seq-image layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # BLOCK BENCHES, one leaf at one corner, outside CI (SEED=n draws mismatch sample n)

@@ -49,6 +49,11 @@ xload nload nload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 .include $ROOT/ip/kowtr.spice
 xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
+* KLU stalls in the operating point with the d_cosim sequencer, and ngspice cuts
+* trtol to 1 for XSPICE devices. The default solver and the converter's own trtol
+* give the same ratio at tt (2.0360 against 2.0362) in two thirds of the time.
+.options sparse xtrtol=7
+
 .control
 save i(vmi) i(vmo) v(test_en)
 tran 3n 42.5u

@@ -205,7 +205,26 @@ Each left the error between -11.3 and -12.6 %, because the loss sits in the
 mirror's extraction. The mirror's rows are strapped on met2 side by side across
 190 um, so the unit groups u1 to u4 couple 140 to 180 fF to each other and to
 gout, and about 40 fF each to vf, while every chop exchange moves the u nodes.
-That is the likely path into gout and vf, but no run has confirmed it yet. The
-mirror's extraction is held back from the converter benches, whose vf and gout
-carry the mirror's extracted totals to ground as wire loads, and the item stays
-open. With those loads and the squarer extracted, ``rms16`` read -5.7 % at tt.
+Runs of ``rms16`` at tt on copies of the converter with the mirror's
+extraction edited confirmed it. With every extracted capacitor as drawn the
+converter read -13.0 %, with the couplings between the mirror's nets moved to
+vdd -9.3 %, and with the mirror's devices alone -5.08 %, as on the schematic.
+The u nodes carried about 0.42 pF each, and through the exchange switches that
+load sits on ga, gb and os, whose voltages differ at every chop edge. The
+mirror is now drawn with one drain net a row, two rows of eight units for each
+group, placed symmetrically about F, and with the trunks 1.6 um apart. Each u
+node now carries about 80 fF and the converter reads -6.2 % at tt. Removing the
+remaining u-node capacitance in a copy gave -5.2 %, so the rest of the gap
+between layout and schematic sits in that 80 fF. The mirror's extraction now
+stands in every converter bench.
+
+Signal current in power-down
+----------------------------
+
+``idd_off_85c`` read 1.6 to 2.2 uA at every corner, and 1.9 uA at 27 C too,
+while each block's own bench read a few nA. The oscillator's signal keeps
+running in power-down, and its negative half pulls the pin below ground. The
+path was not probed. The likely one is the pin cascode turning on and drawing
+from vdd through the pull-up on the mirror node. An nfet from the pin to ground, on while en is low, now returns
+both halves of the signal to ground, and ``supply`` reads 0.5 nA at tt and
+2.1 nA at tt and 85 C.

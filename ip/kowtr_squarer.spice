@@ -133,7 +133,7 @@ xmq8 os gq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmq9 iq gq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isq/8
 xlf vdd os lf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlfb lf vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, one NU
-xcc lf gq sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc lf gq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ sized against the wiring on gq, which raises the overshoot after a step
 xcos os vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ holds os against the isq ripple beyond the path
 
 * sum node servo

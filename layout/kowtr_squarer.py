@@ -1,6 +1,6 @@
 import sys
 
-from sky130_draw import (TAP, TAP_GAP, Array, Drawing, Rows, cap_mim_m3_1, draw_trunks, guard_ring,
+from sky130_draw import (TAP, TAP_GAP, TRUNK_PITCH, Array, Drawing, Rows, cap_mim_m3_1, draw_trunks, guard_ring,
                          res_high_po_0p35, tie_ring, trunk_columns)
 
 # DEVICES
@@ -77,7 +77,7 @@ for boot in BOOTS:
         DEVICES[f"{role}_{boot}"] = tuple(fields)
 
 # name: (top plate, bottom plate, W, L)
-CAPS = {"cfd": ("sa", "df", 10, 10), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 28, 28),
+CAPS = {"cfd": ("sa", "df", 10, 10), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 30, 30),
         "cos": ("os", "vss", 14, 14)}
 for boot in BOOTS:
     CAPS[f"bc_{boot}"] = (f"bt_{boot}", f"bb_{boot}", 9, 9)
@@ -89,14 +89,18 @@ RESISTOR = ("vr", "vss", 37.0)  # high-resistance poly, 0.35 um wide
 # its own with its switches, its capacitor and short local trunks, because wiring on bt and bg
 # divides the boost. The fast nodes ga, gb and os have their cells next to the loop and the
 # mirror, ga above the loop and gb below it, and their trunks come first.
+# The servo stands under the mirror, apart from its ga and gb pair under the loop, so that
+# gq and its inner nets stay short and the drain trunks dl1 to dl4 do not grow.
 LOOP = [["ml1", "ml4"], ["ml3", "ml2"]]
 SINKS = [["k1", "k2"]]
 CASCODES = [["c1a", "c2b"], ["c2a", "c1b"]]
 MIRROR = [["mq1", "mq2", "mq3"], ["mq4", "mq9", "mq5"], ["mq6", "mq7", "mq8"]]
-PFETS = [["ffb", "fsb", "cbp", "frb"], ["sl1", "sl2", "sp1", "sp2", "pdq"]]
-NMISC = [["g1n", "g1p", "g2n", "g2p", "pdk", "cbd"], ["st", "sn1", "sn2", "ff", "fr1", "lfb"]]
-SERVO_OS = [["so1", "so2", "lf"]]
+PFETS = [["ffb", "fsb", "cbp", "frb"]]
+NMISC = [["g1n", "g1p", "g2n", "g2p", "pdk", "cbd"], ["ff", "fr1"]]
+SERVO_P = [["sl1", "sl2", "sp1", "sp2", "pdq"]]
+SERVO_N = [["so1", "so2", "st"], ["sn1", "sn2", "lf", "lfb"]]
 SERVO_G = [["sga", "sgb"]]
+SERVO = ["sd2", "sd1", "sn", "st"]  # sd2 and st apart, the two that reach the loop
 LOCAL = ["bt", "bg", "bp", "bb", "bm"]  # nets of one bootstrap cell
 
 PORTS = ["vdd", "vss", "ga", "gb", "os", "iq", "sa", "sb", "vbn", "vbp", "en", "enb", "ph1", "ph1b",
@@ -222,11 +226,9 @@ def build(path):
                 Section("n", "vdd", [rows(out, PFETS)]),
                 Section("n", "vdd", [array(out, MIRROR)])]
     cells = {}
-    for boot in ("os1", "os2"):
-        cells[boot] = bootstrap_cell(out, boot)
-        sections += cells[boot]
-    sections.append(Section("p", "vss", [rows(out, SERVO_OS, extra=["vss"])]))
-    for boot in ("ga1", "ga2"):
+    sections.append(Section("n", "vdd", [rows(out, SERVO_P)]))
+    sections.append(Section("p", "vss", [rows(out, SERVO_N, extra=["vss"])]))
+    for boot in ("os1", "os2", "ga1", "ga2"):
         cells[boot] = bootstrap_cell(out, boot)
         sections += cells[boot]
     sections.append(Section("p", "vss", [array(out, LOOP)]))
@@ -247,8 +249,15 @@ def build(path):
     # The trunks run the whole height of the block, so they stand wide apart. df, the sink
     # gate, comes first with vss beside it, far from gq, lf and their capacitor, because a
     # few femtofarads from the isq swing onto df cost several percent of the output.
-    order = ["df", "vss"] + [net for net in nets() if net not in ("df", "vss")]
-    columns = trunk_columns(order, max(ring[2] for ring in rings) + 1.0, pitch=2.0)
+    # iq and the servo's inner nets follow at the narrow pitch, so that their tracks stay short
+    # without pushing the long trunks further out. Wiring on sd1, sd2, sn and gq slows the
+    # servo and raises the isq overshoot after a step.
+    short = ["iq"] + SERVO
+    start = max(ring[2] for ring in rings) + 1.0
+    columns = trunk_columns(["df", "vss"], start, pitch=2.0)
+    columns.update(trunk_columns(short, start + 4.0, pitch=TRUNK_PITCH))
+    rest = [net for net in nets() if net not in columns]
+    columns.update(trunk_columns(rest, max(columns.values()) + 2.0, pitch=2.0))
     local = {f"{net}_{boot}": -1.5 - index * 0.8 for boot in BOOTS for index, net in enumerate(LOCAL)}
     ends = {}
     for section, ring in zip(sections, rings):
