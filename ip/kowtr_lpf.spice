@@ -107,4 +107,15 @@ xicd78 ic ic vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps
 xicd79 ic ic vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xico vb ic vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicpu ic en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FLOOR
+* With no input the fold carries no current and its 5 pF gate falls near ground, so
+* the first microseconds of a new signal only recharge it while Ic/8 keeps pulling
+* IF down. Below the threshold the shortfall of a replica of IF is mirrored 24 times
+* into the fold, which holds IF at 0.12 to 0.15 uA and keeps the fold biased.
+xflr fl vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of the feedback mirror
+xflt fl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.16 uA, below IF at the 5 uA point
+xfld fl fl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xflc iq fl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xflu fl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kowtr_lpf

@@ -1,6 +1,9 @@
 .subckt kowtr_output vdd vss vf gout iout en vbn vcp
 * OUTPUT CASCODE
 xoc iout vcp gout vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holds gout near the drop of the IB units
+* Every pair exchange in the mirror steps gout by about 1.5 mV while vcp moves less,
+* which put a 2 ns spike on iout at each chop edge. The MIM holds gout through it.
+xgoutc gout vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * POWER-DOWN
 * The pull-up on vf is 0.25 um long because a 0.15 um pfet leaks about 14 nA/um at
@@ -11,8 +14,8 @@ xpu vf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=
 
 * FLOOR DETECTOR
 * While the replica of IF is below the threshold sink, pre is high and the preset pulls
-* vf down. This precharges vf after enable and holds the loop on a floor with no input,
-* where Ic/8 would otherwise take IF to zero.
+* vf down. This precharges vf after enable. The floor in the filter then holds IF above
+* this threshold, so the preset stays off until the next enable.
 xrep nc vf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of the feedback mirror
 xth1 nc vbn t1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three in series sink 35 to 42 nA
 xth2 t1 vbn t2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
