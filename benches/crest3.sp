@@ -9,7 +9,7 @@ ineg 0 nsig pulse(0 -20u 0.425u 2n 2n 11.9n 250n)
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 2n 26u
+tran 3n 23u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -7,11 +7,11 @@ save i(vms) i(vmi) i(vmo)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n 26u
+tran 3n 23u
 wrdata flat24.txt i(vms) i(vmi) i(vmo)
 alterparam freq=4meg
 reset
-tran 2n 26u
+tran 3n 23u
 wrdata flat4.txt i(vms) i(vmi) i(vmo)
 .endc
 .end

@@ -4,7 +4,7 @@ KOWTR output ripple at 4 MHz, 20 uA peak
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 3n 26u
+tran 3n 23u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

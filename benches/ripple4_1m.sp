@@ -4,7 +4,7 @@ KOWTR output ripple at 4 MHz, 20 uA peak, chop clock at 1 MHz
 
 .control
 save i(vms) i(vmi) i(vmo)
-tran 3n 26u
+tran 3n 24u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -184,7 +184,20 @@ Floor cycling with no input
 With Ic in and no input, IF relaxes between about 30 and 180 nA with a period of
 about 40 us at ss_hot and ff_hot instead of resting on the floor, because the
 floor detector's delay works against the 15 uA preset. IF never reaches zero.
-This is not fixed.
+
+Probes in a copy of the ``startup`` run at tt showed what held the loop down.
+With no input the fold carries no current, and its 5 pF gate falls to about
+0.08 V. When the signal arrives, the squarer's first 0.1 to 0.2 uA only
+recharges that gate for about 6 us, while Ic/8 pulls IF from 64 to 39 nA. Near
+the floor the squarer returns only 2 to 4 times IF, which loses to IF + Ic/8
+below about 45 nA, so the loop waited for the next preset pulse. ``startup``
+read -33.6 % at tt. A linear floor in the filter now mirrors the shortfall of a
+replica of IF below about 0.16 uA, 24 times, into the fold. IF rests at 0.12 to
+0.15 uA with no input, the fold stays biased and the preset acts only after
+enable. ``startup`` then read -0.69 % at tt, -0.45 % at ss_cold and -3.67 % at
+ss_hot. A lower threshold length (l=10) gave -1.93 % at ss_hot but held the loop
+up at the 5 uA point, and a doubled I0 floor gave -2.19 % at a cost of about
+8 uA of supply, so neither was kept.
 
 Converter error with the drawn blocks extracted
 -----------------------------------------------
@@ -228,3 +241,49 @@ path was not probed. The likely one is the pin cascode turning on and drawing
 from vdd through the pull-up on the mirror node. An nfet from the pin to ground, on while en is low, now returns
 both halves of the signal to ground, and ``supply`` reads 0.5 nA at tt and
 2.1 nA at tt and 85 C.
+
+Squarer ringing on the extraction
+---------------------------------
+
+``squarer_step`` read 11.3 % at tt and 12.9 % at ff_hot on the squarer's
+extraction against 5.7 % on the schematic. Removing groups of extracted
+capacitors from a copy of the tt run pointed at the os servo, whose inner nets
+ran on trunks up to 260 um long, and at 47 fF on the gq trunk, which divides
+down the path from the compensation capacitor to gq. The servo's rows now sit
+directly under the mirror, its inner nets and iq take the first trunk columns at
+the narrow pitch, and the gq trunk is 34 um long. That alone gave 9.05 % at tt
+and 10.5 % at ff_hot. The compensation capacitor grew from 28 x 28 to 30 x 30 um,
+and the row reads 7.8 % at tt and 9.1 % at ff_hot. The larger capacitor costs
+about 0.19 points of the 24 MHz output at tt.
+
+Steady-state rows read in the loop's tail
+-----------------------------------------
+
+``rms16`` and ``ripple4`` took their figures over 14 to 20 us. Probes of the
+output at tt showed the loop still rising there with a time constant near
+3.3 us, from 12.99 to 13.47 uA against a final value near 13.5 uA, so about
+2 points of the error and 2.5 points of the ripple were the loop's own settling,
+which the settling rows judge. The steady-state rows now read the last rotation
+period (3 us) of a 26 us run. With that window ``make rms16`` read -4.15 % at tt,
+before the linear floor in the filter was added.
+
+Spike on iout at each chop edge
+-------------------------------
+
+A split of the 4 MHz output at tt showed a spike of -0.2 then +0.12 uA, 2 to
+3 ns wide, at every chop_clk edge. It disappears with only the mirror's chopping
+held, and it remains with gear integration and on the schematics. The pair
+exchange steps gout by about 1.5 mV while vcp moves less, so the output
+cascode's source-gate voltage jumps. A 25 x 25 um MIM from gout to vdd now holds
+gout through the edge. In the copy that showed the spike, the settled ripple
+fell from 2.97 to 1.93 % at tt. Slower phase drivers and a shorter non-overlap
+delay did not move it. The rotation itself adds under 0.02 %.
+
+Test mode with KLU
+------------------
+
+With KLU as the solver, the test-mode bench with the d_cosim sequencer did not
+leave its operating point in 10 minutes, where ngspice's default solver needs
+20 s for the first 4 us. ngspice also cuts trtol to 1 when XSPICE devices are
+present. The test-mode deck now selects the default solver and trtol 7, and
+reads a ratio of 2.0360 at tt against 2.0362 with trtol 1.

@@ -75,12 +75,15 @@ Xph2b_p ph2b ph2z vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=
 * ROTATION CLOCK
 * A two-stage Johnson counter on the rising edges of ck, so ck4 changes on every
 * fourth chop_clk edge and the input sees a quarter of the rotation glitches. Both
-* stages take ck itself, and each data input passes two inverters for hold margin.
+* stages take ck itself. Each master's data input and each slave's input pass two
+* long-L inverters, because the pfet of a master's pass gate opens while the closing
+* slave's pfet still conducts. With minimum inverters there, a mismatch sample at tt
+* glitched the quarter stage at a falling edge of ck, and the ring lost its token.
 * Both stages rest at zero in power-down, where ck is high, and enable changes neither.
-Xjh_1_n jh_1 squarter_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xjh_1_p jh_1 squarter_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xjh_d_n jh_d jh_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xjh_d_p jh_d jh_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xjh_1_n jh_1 squarter_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjh_1_p jh_1 squarter_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjh_d_n jh_d jh_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjh_d_p jh_d jh_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
 Xmhalf_in_n jh_d ckb mhalf_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmhalf_in_p jh_d ck mhalf_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmhalf_y_pa mhalf_y mhalf_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -91,8 +94,12 @@ Xmhalf_z_n mhalf_z mhalf_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 Xmhalf_z_p mhalf_z mhalf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 Xmhalf_fb_n mhalf_z ck mhalf_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmhalf_fb_p mhalf_z ckb mhalf_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xshalf_in_n mhalf_y ck shalf_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xshalf_in_p mhalf_y ckb shalf_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xmhalf_d1_n mhalf_d1 mhalf_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmhalf_d1_p mhalf_d1 mhalf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmhalf_d_n mhalf_d mhalf_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmhalf_d_p mhalf_d mhalf_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xshalf_in_n mhalf_d ck shalf_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xshalf_in_p mhalf_d ckb shalf_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xshalf_y_na shalf_y shalf_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 Xshalf_y_nb shalf_y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 Xshalf_y_pb shalf_y_m enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, 3x n
@@ -101,10 +108,10 @@ Xshalf_z_n shalf_z shalf_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 Xshalf_z_p shalf_z shalf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 Xshalf_fb_n shalf_z ckb shalf_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xshalf_fb_p shalf_z ck shalf_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xjq_1_n jq_1 shalf_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xjq_1_p jq_1 shalf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xjq_d_n jq_d jq_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xjq_d_p jq_d jq_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xjq_1_n jq_1 shalf_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjq_1_p jq_1 shalf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjq_d_n jq_d jq_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xjq_d_p jq_d jq_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
 Xmquarter_in_n jq_d ckb mquarter_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmquarter_in_p jq_d ck mquarter_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmquarter_y_pa mquarter_y mquarter_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -115,8 +122,12 @@ Xmquarter_z_n mquarter_z mquarter_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 Xmquarter_z_p mquarter_z mquarter_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 Xmquarter_fb_n mquarter_z ck mquarter_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmquarter_fb_p mquarter_z ckb mquarter_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsquarter_in_n mquarter_y ck squarter_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsquarter_in_p mquarter_y ckb squarter_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xmquarter_d1_n mquarter_d1 mquarter_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmquarter_d1_p mquarter_d1 mquarter_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmquarter_d_n mquarter_d mquarter_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xmquarter_d_p mquarter_d mquarter_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets the hold margin
+Xsquarter_in_n mquarter_d ck squarter_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xsquarter_in_p mquarter_d ckb squarter_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xsquarter_y_na squarter_y squarter_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 Xsquarter_y_nb squarter_y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 Xsquarter_y_pb squarter_y_m enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, 3x n
