@@ -284,6 +284,32 @@ Test mode with KLU
 
 With KLU as the solver, the test-mode bench with the d_cosim sequencer did not
 leave its operating point in 10 minutes, where ngspice's default solver needs
-20 s for the first 4 us. ngspice also cuts trtol to 1 when XSPICE devices are
-present. The test-mode deck now selects the default solver and trtol 7, and
-reads a ratio of 2.0360 at tt against 2.0362 with trtol 1.
+20 s for the first 4 us. The operating point fails on every solver there and
+ends in a transient one. With the gmin and source steps before it skipped, KLU
+goes through. The deck now skips them and sets trtol back to 7, which ngspice
+cuts to 1 when XSPICE devices are present. The ratio at tt reads 1.99588
+against 1.99571 with the default solver, in a third less time.
+
+Rotation token lost at a falling clock edge
+-------------------------------------------
+
+With the steady-state window moved to 23 to 26 us, mismatch sample 7 of
+``rms16`` read +54.7 % and ``rms16_5u`` at ff_hot +90.8 %. The output jumped
+from 13.5 to 25 uA at 21.4 us, and the probes showed none of r0 to r2 high for
+750 ns. At a falling edge of ck the quarter stage's slave output glitched for
+about 1 ns, because the pfet of the master's pass gate opens while the closing
+slave's pfet still conducts, and the master's new value raced through. That
+glitch reached the ring's select and cleared the token. At ff_hot the same run
+lost it four times in 26 us. The masters' data inputs now pass two long-L
+inverters, and each slave takes its input from the master through two more.
+The same two runs then read -1.91 % and -2.48 %, with no state outside one hot
+in 26 us.
+
+Sign-off time
+-------------
+
+The whole sign-off run took 218 CPU minutes against 150. KLU cut the converter
+benches by about 30 % with rms16 moving by 0.0002 points, a 3 ns step moved the
+output by 0.07 % against 2 ns, and the supply bench now runs only the part that
+its temperature needs. Gear integration was slower (229 against 162 s) and
+ngspice's bypass option moved rms16 at tt from -6.15 to -1.35 %, so neither is used.
