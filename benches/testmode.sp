@@ -49,12 +49,12 @@ xload nload nload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 .include $ROOT/ip/kowtr.spice
 xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
-* The operating point fails with the d_cosim sequencer on every solver and ends in a
-* transient one. With KLU the run stalled there for over 10 minutes unless the gmin
-* and source steps before it are skipped. ngspice also cuts trtol to 1 for XSPICE devices,
-* which is set back to the converter's own 7. The ratio at tt moves from 1.99571 to
-* 1.99588 and the run takes a third less time.
-.options xtrtol=7 gminsteps=0 srcsteps=0
+* The operating point fails with the d_cosim sequencer and ends in a transient one.
+* With KLU that transient one stalled for over 10 minutes, and with the gmin and source
+* steps skipped two mismatch samples failed it, so this deck keeps the default solver.
+* ngspice cuts trtol to 1 for XSPICE devices, which is set back to the converter's
+* own 7: the ratio at tt moves from 2.0362 to 2.0360 in two thirds of the time.
+.options sparse xtrtol=7
 
 .control
 save i(vmi) i(vmo) v(test_en)
