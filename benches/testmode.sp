@@ -51,10 +51,11 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 
 * The operating point fails with the d_cosim sequencer and ends in a transient one.
 * With KLU that transient one stalled for over 10 minutes, and with the gmin and source
-* steps skipped two mismatch samples failed it, so this deck keeps the default solver.
-* ngspice cuts trtol to 1 for XSPICE devices, which is set back to the converter's
-* own 7: the ratio at tt moves from 2.0362 to 2.0360 in two thirds of the time.
-.options sparse xtrtol=7
+* steps skipped two mismatch samples failed it. A 1e12 ohm shunt on every node lets KLU
+* through at every corner and sample. ngspice cuts trtol to 1 for XSPICE devices, which
+* is set back to the converter's own 7. Against the default solver the ratio moves by
+* 0.1 % (1.9934 against 1.9957 at tt) in about a third less time.
+.options xtrtol=7 rshunt=1e12
 
 .control
 save i(vmi) i(vmo) v(test_en)
