@@ -34,10 +34,12 @@ through its three units on every fourth chop_clk edge. A servo holds os at the
 mean gate level of the loop, and a replica on a poly resistor holds sa near
 0.45 V.
 
-When en is low, vf is pulled to vdd, every mirror line goes to its off rail and
-the squarer's isq and sink gates are clamped. After enable a floor detector
-pulls vf down with 15 uA while IF is below about 40 nA, which precharges the
-filter and keeps the loop out of its zero state.
+When en is low, vf is pulled to vdd, every mirror line goes to its off rail, the
+squarer's isq and sink gates are clamped, and an nfet returns the oscillator's
+signal at the pin to ground. After enable a floor detector pulls vf down with
+15 uA while IF is below about 40 nA, which precharges the filter. With no input
+a linear floor in the filter mirrors any shortfall of IF below about 0.15 uA
+into the fold, so IF rests there and the fold stays biased for the next signal.
 
 Blocks
 ------
@@ -52,29 +54,32 @@ Blocks
        w=4 l=2), cascode gate, enable inverter
    * - kowtr_clkgen
      - non-overlapping two-phase clocks, and the three-phase rotation stepped by
-       a Johnson counter on every fourth chop_clk edge, held in power-down
+       a Johnson counter on every fourth chop_clk edge, with long-L hold delays
+       in the counter and the ring, held in power-down
    * - kowtr_input
-     - pin cascode and clamp, three cascoded rotating pfet units with lvt role
-       switches, I0 sink and 2*I0 return at sb set from vf
+     - pin cascode, clamp and power-down switch, three cascoded rotating pfet
+       units with lvt role switches, I0 sink and 2*I0 return at sb set from vf
    * - kowtr_squarer
      - lvt loop, eight bootstrapped drain switches on six bootstraps, cascoded
        sinks, sa replica, isq units with the os servo, isq/8 output (drawn)
    * - kowtr_lpf
-     - fold of isq/8 onto vf, Ic/8 from the reference, 3.6 pF MIM
+     - fold of isq/8 onto vf, Ic/8 from the reference, 3.6 pF MIM, linear
+       floor
    * - kowtr_fbmirror
      - F and its 80 copies (pfet w=5 l=16) on a common-centroid grid, F's
        cascode, eight exchange switches (drawn)
    * - kowtr_output
-     - output cascode, power-down pull-up, floor detector and 15 uA preset sink
+     - output cascode with a MIM on its source, power-down pull-up, floor
+       detector and 15 uA preset sink
    * - kowtr_dac
      - 5 uA units (b0 one, b1 two) on both sides with steering switches
 
 Results
 -------
 
-The figure of every row at every corner is in the table of the README, from one
-whole sign-off run with the squarer extracted and the feedback mirror on its
-schematic. The block
+The figure of every row at every corner is in the table of the README, from the
+whole sign-off run of commit ab6bb86 with the squarer and the feedback mirror
+extracted. The block
 figures below come from the block benches (``make NAME CORNER=...``, plain
 ngspice on the schematic of one leaf).
 
@@ -114,11 +119,15 @@ Layout
 ------
 
 Both drawn blocks pass Magic and KLayout DRC and netgen LVS in their sign-off
-configurations. The feedback mirror (19,061 um²) is a 9 x 9 grid of units,
-point-symmetric about F, ringed by dummies and tap strips. The squarer
-(46,056 um²) has its loop and its sink cascodes as cross-quads with dummies, the
-isq units on a 3 x 3 grid about the output unit, and each bootstrap as a local
-cell beside the switch it drives.
+configurations. The feedback mirror (21,341 um²) has F alone in its centre row,
+and each group of 16 units in two rows of eight placed symmetrically above and
+below it, so every group's centroid is on F. A row holds one drain net only,
+which keeps each chopped unit node near 80 fF. Dummies and tap strips ring the
+array. The squarer
+(45,032 um²) has its loop and its sink cascodes as cross-quads with dummies, the
+isq units on a 3 x 3 grid about the output unit, each bootstrap as a local cell
+beside the switch it drives, and the os servo directly under the isq units so its
+inner nets stay short.
 
 .. image:: plots/kowtr_fbmirror.png
 
@@ -142,21 +151,22 @@ revision 3 replace them.
 Known limits
 ------------
 
-- The feedback mirror is drawn and passes DRC and LVS, but with its extraction
-  the converter reads about -10 % at tt against -4 % on its schematic, with a
-  5 uA ripple on iout. The converter rows therefore run with the mirror's
-  schematic, loaded with the extracted totals of vf and gout to ground, and the
-  squarer's extraction.
+- At ss_hot the loop gates reach the 1.40 V ceiling of the IB units, and the
+  error rows read -15.8 % (16 MHz, 20 uA) and -28.3 % (24 against 4 MHz) there.
+- At tt the 16 MHz error is -4.3 %. About 1 point of it is the 80 fF on each
+  chopped unit node of the feedback mirror, which the pair exchange moves
+  between ga, gb and os.
+- The 4 MHz ripple is 2.7 to 4.4 % against 2 %, from the 8 MHz line through the
+  filter and a spike on iout at each chop edge.
 - The servo on the mean of X is not built. The mean of X is 0.31 to 0.67 uA
   over the corners, and the state offsets are 0.83 uA sigma against 0.7 uA.
 - The 1:8 isq copy inside the squarer is neither chopped nor sized for
   matching.
 - The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 %, and
   one Ic does not cover cold and hot corners alike.
-- With no input, IF cycles between about 30 and 180 nA instead of resting on the
-  floor.
 - At the ss_cold crossing with low-resistance poly, sa sits at 0.35 V, below its
   0.40 V window, because its level is set by a poly resistor.
 - There is no real-number model yet, and the sequencer has not been through the
   OpenROAD flow.
-- Every row that is not met is listed with its figure in ``signoff/pending``.
+- Every row that is not met is listed with its figure and attempts in
+  ``signoff/pending``.

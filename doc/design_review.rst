@@ -130,7 +130,7 @@ column are those of the runs named there.
        as ``pin_rms_ua`` and ``pin_ac_pct`` and never used as the reference.
      - Every error row; rmserr tests in which a spiky, alternating pin column
        leaves the figure unchanged and a source of the wrong amplitude moves it.
-       The first cut reads +35.3 % at 5 uA against the source (``make rms16_5u`` at tt, schematic). Now ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).
+       The first cut reads +35.3 % at 5 uA against the source (``make rms16_5u`` at tt, schematic). Now ``err_16m_5u`` reads -5.47 % at tt and -2.47 to -15.8 % over the corners (sign-off run of commit ab6bb86, squarer and feedback mirror extracted).
    * - 9
      - Headroom at ss_cold: the follower that set sa followed the lvt
        threshold, sa sat at 0.53 V, the highest loop gate at 1.57 V, and the IB
@@ -147,7 +147,7 @@ column are those of the runs named there.
      - Ic of 0.49 uA fed into vf as Ic/8 from the reference, os held at the mean gate level by a servo, cascoded sinks that exchange through their cascode gates.
      - ``make sqlaw`` (converged error at 5, 7, 10, 14 and 20 uA and at the two
        test squares, with and without Ic), ``err_16m_5u``, ``test_ratio``.
-       ``make sqlaw``, converged error with Ic 0.49 uA: -1.75 to +1.85 % over 5 to 20 uA at the four corners (1.85 % at ss_cold, 10 uA, against 1.7 %); test squares -0.80 to +2.81 %. Without Ic: up to +14.0 % at 5 uA. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted); ``test_ratio`` is met at every corner, 2.020 to 2.029 (same run).
+       ``make sqlaw``, converged error with Ic 0.49 uA: -1.75 to +1.85 % over 5 to 20 uA at the four corners (1.85 % at ss_cold, 10 uA, against 1.7 %); test squares -0.80 to +2.81 %. Without Ic: up to +14.0 % at 5 uA. ``err_16m_5u`` reads -5.47 % at tt and -2.47 to -15.8 % over the corners (sign-off run of commit ab6bb86, squarer and feedback mirror extracted); ``test_ratio`` is met at every corner, 1.979 to 1.996 (same run).
    * - 11
      - Rotation edges: the incoming unit's drain floated and two units shared
        the diode role for about 2 ns, so X fell by about 42 uA at every edge
@@ -182,7 +182,7 @@ column are those of the runs named there.
      - A 1 ns maximum step, benches only as long as their rows need, and a
        sequencer hold only as long as the loop needs to settle. .ci/run prints
        the CPU minutes of the sign-off run.
-     - The CPU time printed by .ci/run. 218 CPU minutes, 30 minutes on 8 cores, for the sign-off run of commit c371551, against 150; listed as ci_time
+     - The CPU time printed by .ci/run. 153.2 CPU minutes, 24.1 minutes on 8 cores, for the sign-off run of commit ab6bb86, against 150; listed as ci_time
    * - 16
      - Chop edges charge isq: each edge put 59 fC into isq at 5 uA (101 fC with
        the mirror units), +13 to +23 % of isq, because the non-overlap gap
@@ -208,7 +208,7 @@ column are those of the runs named there.
        1.0 uA, which X carries in every state (+1.4 to +3.9 % at 5 uA).
      - breaks err_16m_5u
      - Not fixed: the servo on the mean of X is not built. The pin sits at 0.28 to 0.34 V, so the 1 Mohm draws about 0.3 uA, and the mean of X is 0.31 to 0.67 uA over the corners.
-     - ``make inblock`` (offset common to the states), ``err_16m_5u``. ``make inblock``: mean of X 0.31 to 0.67 uA over the corners. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).
+     - ``make inblock`` (offset common to the states), ``err_16m_5u``. ``make inblock``: mean of X 0.31 to 0.67 uA over the corners. ``err_16m_5u`` reads -5.47 % at tt and -2.47 to -15.8 % over the corners (sign-off run of commit ab6bb86, squarer and feedback mirror extracted).
    * - 20
      - Supply budget: a full-scale fold for I0 adds 28 uA and leaves 237 to
        250 uA.
@@ -252,4 +252,4 @@ column are those of the runs named there.
        sb add to -3 to -4 % at 16 MHz, ss_hot.
      - breaks err_16m_5u
      - Pin cascode and small mirror units (w=16 l=0.6) for the pole; no separate speed row yet.
-     - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. ``err_16m_5u`` reads -16.1 % at tt and -1.9 to -19.4 % over the corners (sign-off run of commit c371551, squarer extracted).
+     - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. ``err_16m_5u`` reads -5.47 % at tt and -2.47 to -15.8 % over the corners (sign-off run of commit ab6bb86, squarer and feedback mirror extracted).

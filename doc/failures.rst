@@ -283,12 +283,16 @@ Test mode with KLU
 ------------------
 
 With KLU as the solver, the test-mode bench with the d_cosim sequencer did not
-leave its operating point in 10 minutes, where ngspice's default solver needs
-20 s for the first 4 us. The operating point fails on every solver there and
-ends in a transient one. With the gmin and source steps before it skipped, KLU
-goes through. The deck now skips them and sets trtol back to 7, which ngspice
-cuts to 1 when XSPICE devices are present. The ratio at tt reads 1.99588
-against 1.99571 with the default solver, in a third less time.
+leave its operating point in 10 minutes, where ngspice's default solver needs 20
+s for the first 4 us. The operating point fails on every solver there and ends
+in a transient one, where the KLU run stalled. With the gmin and source steps
+skipped KLU went through at tt, but two of the six mismatch samples then failed
+the transient operating point in the sign-off run of commit 164aa81. A shunt of
+1e12 ohm on every node (rshunt) lets KLU through the operating point at every
+corner and sample, and the deck sets trtol back to 7, which ngspice cuts to 1
+when XSPICE devices are present. Against the default solver the ratio moves by
+0.1 % (1.9934 against 1.9957 at tt, 1.9370 against 1.9389 for sample 5), and a
+run takes about a third less time.
 
 Rotation token lost at a falling clock edge
 -------------------------------------------

@@ -14,10 +14,8 @@ SystemVerilog sequencer let a production tester check the converter without a
 
 The circuits are hand-written SPICE on sky130 nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 cap_mim_m3_1 and one high-resistance poly resistor, one leaf block a file in `ip/`.
-The squarer and the feedback mirror are drawn by klayout.db scripts in `layout/`.
-Every converter bench simulates the squarer's extraction. The feedback mirror's
-extraction is held back from the converter (see the results), so its schematic
-stands there with its extracted wiring totals as loads.
+The squarer and the feedback mirror are drawn by klayout.db scripts in `layout/`,
+and every converter bench simulates both from their extraction.
 
 ## Block diagram
 
@@ -31,40 +29,40 @@ stands there with its extracted wiring totals as loads.
 
 ## Results
 
-Figures come from one whole `signoff run` (the CI run of commit c371551), with
-the squarer simulated from its extracted layout and every other leaf, the feedback
-mirror included, from its schematic with estimated wire loads. The feedback
-mirror's own extraction is held back from the converter: with it, `rms16` read
--9.7 % at tt (see `doc/failures.rst`).
+Figures come from one whole `signoff run`, the CI run of commit ab6bb86. The
+squarer and the feedback mirror are simulated from their extracted layouts, and
+every other leaf from its schematic with estimated wire loads.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| err_16m_20u_tt | -5.08 % | | | | within 2 % at tt | unmet |
-| err_16m_20u | -5.08 % | -4.15 % | -16.3 % | -6.61 % | within 4 % | unmet |
-| err_16m_20u_mismatch | -7.85 to -3.29 % (10 samples) | | | | within 4 % | unmet |
-| err_16m_5u | -16.1 % | -14.6 % | -19.4 % | -1.93 % | within 6 % | unmet |
-| flat_24m_vs_4m | -4.12 % | -3.58 % | -31.2 % | -5.42 % | within 5 % | unmet |
-| ripple_4m | 3.53 % | 3.90 % | 5.56 % | 2.70 % | below 2 % | unmet |
-| settle_20us | -0.97 % | -0.61 % | -2.62 % | -0.27 % | within 2 % | unmet |
-| startup | -81.6 % | -87.1 % | -72.2 % | -43.6 % | within 2 % | unmet |
+| err_16m_20u_tt | -4.26 % | | | | within 2 % at tt | unmet |
+| err_16m_20u | -4.26 % | -3.24 % | -15.8 % | -5.99 % | within 4 % | unmet |
+| err_16m_20u_mismatch | -6.93 to -2.06 % (10 samples) | | | | within 4 % | unmet |
+| err_16m_5u | -5.47 % | -6.57 % | -15.8 % | -2.47 % | within 6 % | unmet |
+| flat_24m_vs_4m | -4.01 % | -3.58 % | -28.3 % | -4.89 % | within 5 % | unmet |
+| ripple_4m | 3.52 % | 2.69 % | 4.44 % | 3.88 % | below 2 % | unmet |
+| settle_20us | -0.72 % | -0.52 % | -2.66 % | -0.90 % | within 2 % | unmet |
+| startup | -0.70 % | -0.44 % | -3.62 % | -0.92 % | within 2 % | unmet |
 | loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
-| squarer_step | 11.3 % | 9.56 % | 7.69 % | 12.9 % | below 10 % | unmet |
-| test_ratio | 2.029 | 2.020 | 2.021 | 2.020 | 2.00 within 4 % | met |
-| test_ratio_mismatch | 1.994 to 2.080 (5 samples), sample 6 stopped in d_cosim | | | | 2.00 within 4 % | unmet |
-| idd_on | 231 uA | | | | below 250 uA at tt | met |
-| idd_off_85c | 1.89 uA | 1.57 uA | 1.57 uA | 2.23 uA | below 1 uA at 85 C | unmet |
+| squarer_step | 7.81 % | 6.47 % | 5.27 % | 9.09 % | below 10 % | met |
+| test_ratio | 1.993 | 1.996 | 1.981 | 1.979 | 2.00 within 4 % | met |
+| test_ratio_mismatch | 1.937 to 2.033 (6 samples) | | | | 2.00 within 4 % | met |
+| idd_on | 232.6 uA | | | | below 250 uA at tt | met |
+| idd_off_85c | 2.1 nA | 1.4 nA | 1.4 nA | 4.2 nA | below 1 uA at 85 C | met |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | | | | 0 | met |
-| err_16m_5u_mismatch (project) | -20.2 to -14.8 % (4 samples) | | | | within 6 % | unmet |
-| ripple_4m_chop1m_mismatch (project) | 4.73 to 5.90 % (4 samples) | | | | below 2 % | unmet |
-| crest3_tt (stretch) | -59.7 % | | | | within 5 % | printed |
+| err_16m_5u_mismatch (project) | -6.74 to -4.31 % (3 samples) | | | | within 6 % | unmet |
+| ripple_4m_chop1m_mismatch (project) | 6.68 to 7.10 % (3 samples) | | | | below 2 % | unmet |
+| crest3_tt (stretch) | -48.7 % | | | | within 5 % | printed |
 | kowtr_squarer sq_law (extracted, own configuration) | 5.23 % | 7.36 % | 1.98 % | 2.35 % | -0.1 to 9.4 % | met |
-| kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 15.978 to 16.011 over the corners | | | | 16 within 1 % | met |
+| kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.007 | 15.996 | 15.978 | 16.011 | 16 within 1 % | met |
 
-Both drawn blocks pass Magic and KLayout DRC and netgen LVS, and the layout fault
-is caught. The model, the sequencer's OpenROAD flow and their rows are not built
-yet. `signoff/pending` lists every unmet row and open part with its figure and
-reason, and CI prints it. Until it is empty the verdict is SIGNOFF OPEN, not
-SIGNOFF PASS.
+Both drawn blocks pass Magic and KLayout DRC and netgen LVS. The planted faults
+built so far are caught: the offset branch at os sized for one IB in the feedback
+mirror, a dummy gate on vf in its layout and an early flag in the sequencer. The
+second circuit fault waits for the model. The model, the sequencer's OpenROAD
+flow and their rows are not built yet. `signoff/pending` lists every
+unmet row and open part with its figure, its attempts and the reason, and CI
+prints it. Until it is empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Pins
 
@@ -111,10 +109,11 @@ kit under `PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, patch,
 numpy, pytest), and `make test` installs numpy and pytest itself where they are
 missing.
 
-The whole sign-off run of commit c371551 took 218 CPU minutes (30 minutes on 8
+The whole sign-off run of commit ab6bb86 took 153.2 CPU minutes (24.1 minutes on 8
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
-machine. `.ci/run` prints the figure of every run, and `signoff/pending` lists it
-as ci_time.
+machine, and is listed in `signoff/pending` as ci_time. The same content read
+124.8 to 155.1 CPU minutes in three runs on this shared machine. `.ci/run` prints the figure of every run. The converter benches use
+KLU, a 3 ns step and windows no longer than their rows need.
 
 ## Layout of the repository
 
