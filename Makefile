@@ -5,11 +5,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := kowtr_fbmirror kowtr_squarer
-BENCHES := rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqstep testmode supply crest3
+BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqstep testmode supply crest3
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 
-.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth $(BENCHES) $(BLOCKS) clean
+.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench $(BENCHES) $(BLOCKS) clean
 
 all: seq-image layout
 
@@ -47,6 +47,16 @@ seq-figures: build/seq/tb_kowtr_seq.vvp
 
 seq-synth:
 	yosys -q -p 'read_slang rtl/kowtr_seq.sv; synth -top kowtr_seq; stat'
+
+# Routed by the stock flow into build/flow, with its DRC, antenna and slack figures
+seq-flow:
+	$(PYTHON) tools/flowfig.py
+
+# MODEL
+# Block runs, parameter fit, the model in Icarus and the converter on one input, at the
+# corner that signoff gives (see tools/modelbench.py); run it with 'make model'.
+model-bench:
+	@$(PYTHON) tools/modelbench.py
 
 # PYTHON PACKAGES
 # Installed only when missing, so a fresh machine needs nothing beyond the README.

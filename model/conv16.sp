@@ -1,0 +1,17 @@
+KOWTR converter on the model's agreement input, 16 MHz, 20 uA peak
+* The same fixture, input and window as the converter's 16 MHz bench (rms16), with the
+* corner and the cells that the sign-off run gives the model bench.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param amp=20u freq=16meg tsig=0.3u ten=0.2u fchop=2meg
+.include $ROOT/benches/fixture.inc
+
+.control
+save i(vms) i(vmi) i(vmo)
+tran 3n 23u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata conv16.txt i(vms) i(vmi) i(vmo)
+.endc
+.end

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, parameter fit, model and converter on one input.
+
+At the corner that the sign-off run gives (SIGNOFF_HEADER, SIGNOFF_NETLIST), in
+SIGNOFF_DIR:
+  1. model/blocks.sp   filter, feedback mirror, output and input at their operating point
+  2. model/sqmean.sp   the squarer's mean isq at fixed IB, six points
+  3. tools/modelfit.py the model's parameters from those two runs
+  4. the model in Icarus on the 16 MHz, 20 uA peak sine
+  5. model/conv16.sp   the converter on the same input, read as the rms16 bench reads it
+and prints agree_pct, the model's mean output against the converter's, with the
+fitted parameters. Any failed run, missing figure or unread line ends it with exit 1.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+WINDOW = ["--period", "62.5n", "3u", "--end", "23u", "--span", "3u"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures_of(text, where):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{where}: '{line.strip()}' has no number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{where}: '{line.strip()}' is not finite")
+            found[match.group(1)] = value
+    return found
+
+
+def run(command, log, work):
+    with open(log, "w") as handle:
+        status = subprocess.call(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    text = Path(log).read_text(errors="replace")
+    if status:
+        raise BenchError(f"{' '.join(map(str, command))} stopped with exit code {status}, see {log}")
+    return text
+
+
+def ngspice(deck, name, work, environment):
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.call(["ngspice", "-b", str(ROOT / deck)], cwd=work, env=environment,
+                                 stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    # ngspice goes on after a failed measure or an unknown vector, so its own error
+    # lines count as a failed run too.
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if status or errors:
+        raise BenchError(f"{deck} failed ({errors[0].strip() if errors else f'exit code {status}'}), see {log}")
+    return text
+
+
+def main():
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set: the model bench runs under signoff")
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        (work / ".spiceinit").write_text(SPICEINIT)
+        environment = dict(os.environ, ROOT=str(ROOT))
+
+        # BLOCKS AND FIT
+        blocks = work / "blocks.log"
+        ngspice("model/blocks.sp", "blocks", work, environment)
+        ngspice("model/sqmean.sp", "sqmean", work, environment)
+        include = work / "kowtr_model_fit.svh"
+        fit_text = run([sys.executable, str(ROOT / "tools" / "modelfit.py"), str(blocks),
+                        str(work / "sqmean.log"), "--out", str(include)], work / "fit.log", work)
+        fit = figures_of(fit_text, "the fit")
+
+        # CONVERTER
+        ngspice("model/conv16.sp", "conv16", work, environment)
+        measured = figures_of(run([sys.executable, str(ROOT / "tools" / "rmserr.py"), "error",
+                                   str(work / "conv16.txt"), "--in", "i(vms)", "--pin", "i(vmi)",
+                                   "--out", "i(vmo)", *WINDOW], work / "conv16_error.log", work),
+                              "the converter's error")
+        transistor_ua = measured.get("mean_out_ua")
+        if not transistor_ua or transistor_ua <= 0:
+            raise BenchError("the converter's mean output is missing or not positive")
+
+        # MODEL
+        image = work / "tb_kowtr_model.vvp"
+        run(["iverilog", "-g2012", "-DKOWTR_MODEL_FIT", "-I", str(work), "-o", str(image),
+             str(ROOT / "model" / "kowtr_model.sv"), str(ROOT / "model" / "tb_kowtr_model.sv")],
+            work / "model_build.log", work)
+        model = figures_of(run(["vvp", "-n", str(image), f"+transistor_mean={transistor_ua * 1e-6:.9e}"],
+                               work / "model.log", work), "the model")
+        for name in ("agree_pct", "err_pct", "iout_ua"):
+            if name not in model:
+                raise BenchError(f"the model printed no {name}, see {work / 'model.log'}")
+    except (BenchError, OSError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"agree_pct = {model['agree_pct']:.4f}")
+    print(f"model_err_pct = {model['err_pct']:.4f}")
+    print(f"converter_err_pct = {measured['err_pct']:.4f}")
+    print(f"model_out_ua = {model['iout_ua']:.4f}")
+    print(f"converter_out_ua = {transistor_ua:.4f}")
+    print(f"output_ratio = {fit['OUTPUT_RATIO']:.5g}")
+    print(f"feedback_ratio = {fit['FEEDBACK_RATIO']:.5g}")
+    print(f"fold_ratio = {fit['FOLD_RATIO']:.5g}")
+    print(f"tau_us = {fit['TAU'] * 1e6:.4g}")
+    print(f"ic_ua = {fit['IC'] * 1e6:.4g}")
+    print(f"kin = {fit['KIN']:.5g}")
+    print(f"input_pole_mhz = {fit['INPUT_POLE'] * 1e-6:.4g}")
+    print(f"law_gain_pct = {fit['LAW_GAIN'] * 100:.4g}")
+    print(f"law_excess_ua = {fit['LAW_EXCESS'] * 1e6:.4g}")
+    print(f"law_fit_max_pct = {fit['law_fit_max_pct']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
