@@ -9,7 +9,7 @@ BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqst
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 
-.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench $(BENCHES) $(BLOCKS) clean
+.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench datasheet $(BENCHES) $(BLOCKS) clean
 
 all: seq-image layout
 
@@ -57,6 +57,16 @@ seq-flow:
 # corner that signoff gives (see tools/modelbench.py); run it with 'make model'.
 model-bench:
 	@$(PYTHON) tools/modelbench.py
+
+# DATASHEET
+# Results table and plots from the finished sign-off run in build/signoff. RUN names
+# that run in the captions, for example RUN="sign-off run of commit abc1234".
+datasheet:
+	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff" >&2; exit 1; }
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/rowtable.py signoff/kowtr.toml signoff/kowtr_squarer.toml signoff/kowtr_fbmirror.toml \
+	  --label "$(RUN)" --out doc/results.rst
+	$(PYTHON) tools/plots.py --label "$(RUN)"
 
 # PYTHON PACKAGES
 # Installed only when missing, so a fresh machine needs nothing beyond the README.

@@ -1,12 +1,13 @@
 KOWTR filter, feedback mirror, output and input at their operating point, for the model
 * The loop is opened at the squarer: iq is a DC current at the 20 uA point (IF = 0.884 uA),
-* and ga, gb and os sit at the squarer's loop-gate levels. The chop and rotation lines are
-* held still by kit inverters, and each figure is the mean of the two chop phases.
-*   IF      is read at the mirror's vf pin, which carries F's drain current alone
+* and ga, gb and os sit at the squarer's loop-gate levels. The clock generator chops the
+* mirror at 2 MHz from the operating point on, and the ratios are means over 2 to 4 us,
+* so that they carry the charge that the pair exchange moves.
+*   IF      is read at the mirror's vf pin, which carries F's drain current
 *   G, M    are iout and IB = (ga + gb + os)/4 over IF
-*   fold    and Ic/8 come from two points of iq, since IF = fold*iq - Ic/8
-*   tau     is 1/(2 pi f) at the -3 dB point of iout over iq (the pin current at vf
-*           also carries the mirror's gate charge)
+*   fold    and Ic/8 are read in the filter, a schematic leaf
+*   tau     is 1/(2 pi f) at the -3 dB point of iout over iq at the operating point
+*           (the pin current at vf also carries the mirror's gate charge)
 *   Kin     is X over the source current at 1 kHz, X being the current into sb, and
 *           the input's loss is that of X at 16 MHz against 1 kHz, both over the sine
 
@@ -27,23 +28,20 @@ xrefd refg refg vref vref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xrefc ibias refg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOGIC LINES, each a kit inverter fed through 1 kohm
-* Phase A closes the ph1 switches, phase B the ph2 ones. Unit 0 of the input is the
-* diode and units 1 and 2 copy into sb.
 ven ens 0 0
-va1 a1 0 {vdd}
-va2 a2 0 0
+vchop chs 0 pulse({vdd} 0 125n 2n 2n 248n 500n)
+rens ens ensr 1k
+rchop chs chsr 1k
+xien ensr 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
+xichop chsr 0 0 vdrv vdrv chop_clk sky130_fd_sc_hd__inv_1
+
+* The input's rotation is held still, with unit 0 as the diode and units 1 and 2 copying
+* into sb, because the clock generator's counter has no defined state at the operating
+* point.
 vr r 0 0
 vrb rb 0 {vdd}
-rens ens ensr 1k
-ra1 a1 a1r 1k
-ra2 a2 a2r 1k
 rr r rr 1k
 rrb rb rbr 1k
-xien ensr 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
-xiph1 a1r 0 0 vdrv vdrv ph1 sky130_fd_sc_hd__inv_1
-xiph1b a2r 0 0 vdrv vdrv ph1b sky130_fd_sc_hd__inv_1
-xiph2 a2r 0 0 vdrv vdrv ph2 sky130_fd_sc_hd__inv_1
-xiph2b a1r 0 0 vdrv vdrv ph2b sky130_fd_sc_hd__inv_1
 xir0 rr 0 0 vdrv vdrv r0 sky130_fd_sc_hd__inv_1
 xir0b rbr 0 0 vdrv vdrv r0b sky130_fd_sc_hd__inv_1
 xir1 rbr 0 0 vdrv vdrv r1 sky130_fd_sc_hd__inv_1
@@ -72,6 +70,7 @@ xload nload nload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * LEAVES, with the converter's wire loads on the nets they share
 xbias vdd 0 ibias en enb vbn vbp vcp kowtr_bias
+xclk vdd 0 chop_clk en ph1 ph1b ph2 ph2b q0 q0b q1 q1b q2 q2b kowtr_clkgen
 xin vdd 0 nsig sb vf vbn vbp en enb r0 r0b r1 r1b r2 r2b kowtr_input
 xlpf vdd 0 iq vf vbn vbp en enb kowtr_lpf
 xfb vdd vfm ga gb os gout vcp ph1 ph1b ph2 ph2b kowtr_fbmirror
@@ -83,37 +82,35 @@ cw_iq iq 0 15f
 cw_iout iout 0 20f
 cw_sb sb 0 15f
 cw_iin nsig 0 30f
+cw_ph1 ph1 0 40f
+cw_ph1b ph1b 0 40f
+cw_ph2 ph2 0 40f
+cw_ph2b ph2b 0 40f
 
 .control
 * Values pass from one analysis to the next as control variables.
 op
-let vh = v(vdrv)
-set vh = "$&vh"
-set if_a = "$&i(vmf)"
-let ib = (i(vga) + i(vgb) + i(vos))/4
-set ib_a = "$&ib"
-set out_a = "$&i(vmo)"
 set x_0 = "$&i(vsb)"
 
-* phase B
-alter @va1[dc] = 0
-alter @va2[dc] = $vh
-op
-set if_b = "$&i(vmf)"
+* RATIOS UNDER CHOPPING
+save all @m.xlpf.xico.msky130_fd_pr__pfet_01v8[id]
+save @m.xlpf.xfc1b.msky130_fd_pr__nfet_01v8[id] @m.xlpf.xfc2b.msky130_fd_pr__nfet_01v8[id]
+tran 1n 4u
+let ic8 = @m.xlpf.xico.msky130_fd_pr__pfet_01v8[id]
+let fold = @m.xlpf.xfc1b.msky130_fd_pr__nfet_01v8[id] + @m.xlpf.xfc2b.msky130_fd_pr__nfet_01v8[id]
 let ib = (i(vga) + i(vgb) + i(vos))/4
-set ib_b = "$&ib"
-set out_b = "$&i(vmo)"
+meas tran if_m avg i(vmf) from=2u to=4u
+meas tran ib_m avg ib from=2u to=4u
+meas tran out_m avg i(vmo) from=2u to=4u
+meas tran ic8_m avg ic8 from=2u to=4u
+meas tran fold_m avg fold from=2u to=4u
+set if_m = "$&if_m"
+set ib_m = "$&ib_m"
+set out_m = "$&out_m"
+set ic8_m = "$&ic8_m"
+set fold_m = "$&fold_m"
 
-* phase A at 0.9*iq0
-alter @va1[dc] = $vh
-alter @va2[dc] = 0
-let iq1 = 0.9*(0.8839e-6 + 0.5e-6/8)
-alter @iiq[dc] = iq1
-op
-set if_c = "$&i(vmf)"
-
-* TAU, phase A at iq0
-alter @iiq[dc] = 0.8839e-6 + 0.5e-6/8
+* TAU
 alter @iiq[acmag] = 1
 ac dec 40 100 10meg
 let h = mag(i(vmo))
@@ -151,12 +148,11 @@ end
 * FIGURES
 setplot const
 let iq0 = 0.8839e-6 + 0.5e-6/8
-let if0 = ($if_a + $if_b)/2
-let g_over_if = ($out_a + $out_b)/(2*if0)
-let ib_over_if = ($ib_a + $ib_b)/(2*if0)
-let fold_ratio = ($if_a - $if_c)/(0.1*iq0)
-let ic8_na = 1e9*(fold_ratio*iq0 - $if_a)
-let if_ua = 1e6*if0
+let g_over_if = $out_m/$if_m
+let ib_over_if = $ib_m/$if_m
+let fold_ratio = $fold_m/iq0
+let ic8_na = 1e9*$ic8_m
+let if_ua = 1e6*$if_m
 let tau_us = 1e6/(2*pi*$f_pole)
 let kin_mean = $kin_lo/$weights
 let loss_16m_20u_pct = 100*(1 - $kin_hi/$kin_lo)

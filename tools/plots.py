@@ -16,7 +16,11 @@ PLOTS = [
     ("startup", "startup.txt", "i(vmo)", "Output, 20 uA peak at 16 MHz from 20.2 us"),
     ("step", "step.txt", "i(vmo)", "Output, input step from 10 to 20 uA peak at 20.3 us"),
     ("testmode", "testmode.txt", "i(vmo)", "Test mode, 5 uA then 10 uA code"),
+    ("ripple4", "ripple4.txt", "i(vmo)", "Output ripple, 20 uA peak at 4 MHz, last 3 us"),
 ]
+
+# smoothing width and first time shown, s
+WINDOWS = {"testmode": (3e-6, 0.0), "ripple4": (250e-9, 20e-6)}
 
 
 def smooth(time, values, width):
@@ -27,15 +31,16 @@ def smooth(time, values, width):
 
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the benches' tt runs.")
-    parser.add_argument("--runs", default="build/signoff", help="folder holding kowtr.sim.BENCH runs")
+    parser.add_argument("--runs", default="build/signoff/kowtr/spec", help="folder holding BENCH/tt runs of a sign-off run")
+    parser.add_argument("--label", required=True, help="the run that made the waveforms, for each caption")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
 
     for bench, name, column, title in PLOTS:
-        path = Path(args.runs) / f"kowtr.sim.{bench}" / "spec" / bench / "tt" / name
+        path = Path(args.runs) / bench / "tt" / name
         if not path.is_file():
-            print(f"plots: missing {path}, run make {bench} first", file=sys.stderr)
+            print(f"plots: missing {path}, run the sign-off first", file=sys.stderr)
             return 1
         try:
             time, columns = load(path, [column])
@@ -43,8 +48,12 @@ def main():
             print(f"plots: {error}", file=sys.stderr)
             return 1
         values = columns[column]
-        width = 3e-6 if bench == "testmode" else 1.5e-6
+        width, start = WINDOWS.get(bench, (1.5e-6, 0.0))
         grid, mean = smooth(time, values, width)
+        shown = time >= start
+        time, values = time[shown], values[shown]
+        kept = grid >= start
+        grid, mean = grid[kept], mean[kept]
 
         figure, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
         axis.plot(time * MICRO, values * MICRO, color="0.75", linewidth=0.4, label="iout")
@@ -54,7 +63,7 @@ def main():
         axis.set_title(title, fontsize=9)
         axis.legend(fontsize=7, loc="lower right")
         axis.grid(alpha=0.3)
-        figure.text(0.01, 0.01, f"schematic, tt, bench {bench}; made by tools/plots.py", fontsize=6, color="0.4")
+        figure.text(0.01, 0.01, f"{args.label}, tt, bench {bench}; tools/plots.py", fontsize=6, color="0.4")
         figure.tight_layout()
         figure.savefig(Path(args.out) / f"{bench}.png")
         plt.close(figure)
