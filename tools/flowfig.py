@@ -83,7 +83,13 @@ def slacks(work, results, corner, liberty):
         status = subprocess.call(["sta", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")],
                                  stdout=log, stderr=subprocess.STDOUT, env=environment)
     text = read(report)
-    if status or re.search(r"^Error", text, re.MULTILINE):
+    if status:
+        raise FlowError(f"OpenSTA failed at the {corner} corner, see {report}")
+    return slack_figures(text, corner, report)
+
+
+def slack_figures(text, corner, report):
+    if re.search(r"^Error", text, re.MULTILINE):
         raise FlowError(f"OpenSTA failed at the {corner} corner, see {report}")
     unannotated = re.search(r"^Drivers on nets without parasitics: (\d+)$", text, re.MULTILINE)
     if unannotated is None or int(unannotated.group(1)):
@@ -104,11 +110,11 @@ def slacks(work, results, corner, liberty):
     return figures
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Sequencer through the stock flow, figures for sign-off")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow")
     parser.add_argument("--reports-only", action="store_true", help="read an earlier run in WORK")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     work = args.work.resolve()
     tree = Path("sky130hd") / "kowtr_seq" / "base"
 

@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs, parameter fit, model and converter on one input.
-
-At the corner that the sign-off run gives (SIGNOFF_HEADER, SIGNOFF_NETLIST), in
-SIGNOFF_DIR:
-  1. model/blocks.sp   filter, feedback mirror, output and input at their operating point
-  2. model/sqmean.sp   the squarer's mean isq at fixed IB, six points
-  3. tools/modelfit.py the model's parameters from those two runs
-  4. the model in Icarus on the 16 MHz, 20 uA peak sine
-  5. model/conv16.sp   the converter on the same input, read as the rms16 bench reads it
-and prints agree_pct, the model's mean output against the converter's, with the
-fitted parameters. Any failed run, missing figure or unread line ends it with exit 1.
-"""
 import math
 import os
 import re

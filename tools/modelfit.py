@@ -103,6 +103,11 @@ def mean_points(figures):
             raise FitError(f"sq_pk{index}_ua and sq_ib{index}_ua must be positive")
         points.append((peak, ib, figures[f"sq_isq{index}_ua"] * MICRO))
         index += 1
+    # Points past a gap in the numbering fail rather than being dropped.
+    for name in figures:
+        number = re.fullmatch(r"sq_(?:pk|ib|isq)(\d+)_ua", name)
+        if number and int(number.group(1)) >= index:
+            raise FitError(f"figure sq_isq{index}_ua is missing")
     if index < 3:
         raise FitError(f"{index} mean isq points, at least 3 are needed")
     return points

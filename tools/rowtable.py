@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Results table of a sign-off run, as reStructuredText for the datasheet."""
 import argparse
 import csv
 import sys
