@@ -9,7 +9,7 @@ BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqst
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 
-.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench datasheet $(BENCHES) $(BLOCKS) clean
+.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench model-records datasheet $(BENCHES) $(BLOCKS) clean
 
 all: seq-image layout
 
@@ -32,9 +32,9 @@ build/seq/kowtr_seq.vvp: rtl/kowtr_seq.sv
 
 seq-image: build/seq/kowtr_seq.vvp
 
-build/seq/tb_kowtr_seq.vvp: rtl/kowtr_seq.sv rtl/tb_kowtr_seq.sv
+build/seq/tb_kowtr_seq.vvp: rtl/kowtr_seq.sv rtl/tb_kowtr_seq.sv model/kowtr_model.sv model/kowtr_model_fit_tt.svh
 	mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -DKOWTR_MODEL_FIT -I model -o $@ rtl/kowtr_seq.sv model/kowtr_model.sv rtl/tb_kowtr_seq.sv
 
 seq-bench: build/seq/tb_kowtr_seq.vvp
 	vvp -n $<
@@ -57,6 +57,11 @@ seq-flow:
 # corner that signoff gives (see tools/modelbench.py); run it with 'make model'.
 model-bench:
 	@$(PYTHON) tools/modelbench.py
+
+# Error sweeps of the model fitted at tt, outside CI, into doc/records and doc/plots
+model-records:
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/records.py
 
 # DATASHEET
 # Results table and plots from the finished sign-off run in build/signoff. RUN names

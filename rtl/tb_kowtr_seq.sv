@@ -1,6 +1,10 @@
 // Self-checking testbench for the test-mode sequencer.
 `timescale 1ns/1ps
 
+`ifdef KOWTR_MODEL_FIT
+`include "kowtr_model_fit_tt.svh"
+`endif
+
 module tb_kowtr_seq;
 
     localparam time HALF_PERIOD  = 250ns;
@@ -9,6 +13,10 @@ module tb_kowtr_seq;
     localparam int  TEST_CYCLES  = 3 * CODE_CYCLES;
     localparam int  FLAG_FIRST   = 30;
     localparam int  REPORT_LIMIT = 20;
+    localparam real MODEL_STEP   = 1.0;   // ns
+    localparam real RATIO_MIN    = 1.92;  // 10 uA code over 5 uA code
+    localparam real RATIO_MAX    = 2.08;
+    localparam int  RATIO_RUNS   = 2;
 
     logic clk;
     logic rst_n;
@@ -26,6 +34,26 @@ module tb_kowtr_seq;
         .chop_clk (chop_clk),
         .flag     (flag),
         .done     (done)
+    );
+
+    // CONVERTER MODEL
+    // Enabled throughout with nothing at the pin, so it sees only the DAC current. It
+    // steps at 1 ns instead of its own 0.25 ns, which takes the run from 3.5 s to 0.9 s.
+    // Every DAC and chop_clk edge falls on a whole nanosecond, so both ratios read the
+    // same to four digits at either step.
+    real  iin = 0.0;
+    real  iout;
+    logic en  = 1'b1;
+
+    kowtr_model #(`KOWTR_MODEL_PARAMETERS, .STEP(MODEL_STEP)) converter (
+        .iin      (iin),
+        .iout     (iout),
+        .en       (en),
+        .chop_clk (chop_clk),
+        .test_en  (test_en),
+        .b0       (b0),
+        .b1       (b1),
+        .pol      (pol)
     );
 
     int  failures        = 0;
@@ -157,6 +185,44 @@ module tb_kowtr_seq;
         end
     end
 
+    // MODEL OUTPUT RATIO
+    real flagged_sum   [1:3];
+    int  flagged_count [1:3];
+    int  ratio_checks = 0;
+    real ratio;
+
+    always @(posedge test_en or negedge rst_n) begin
+        for (int code = 1; code <= 3; code++) begin
+            flagged_sum[code]   = 0.0;
+            flagged_count[code] = 0;
+        end
+    end
+
+    always #(MODEL_STEP) begin
+        if (test_en === 1'b1 && flag === 1'b1 && {b1, b0} != 2'b00) begin
+            flagged_sum[{b1, b0}]   += iout;
+            flagged_count[{b1, b0}] += 1;
+        end
+    end
+
+    // A run that ends with done holds both flagged windows, and a run cut by reset is
+    // not read. The second run starts just after a reset in the 15 uA code, and its
+    // 5 uA window still carries some of that level, so it reads 1.945 against 1.989.
+    always @(negedge test_en) begin
+        #2ns;
+        if (done === 1'b1) begin
+            ratio_checks++;
+            if (flagged_count[1] == 0 || flagged_count[2] == 0 || flagged_sum[1] <= 0.0) begin
+                fail("model output not sampled while flag was high");
+            end else begin
+                ratio = (flagged_sum[2] / flagged_count[2]) / (flagged_sum[1] / flagged_count[1]);
+                $display("model_ratio = %.4f", ratio);
+                if (!(ratio >= RATIO_MIN && ratio <= RATIO_MAX))
+                    fail($sformatf("model output ratio %.4f of the 10 uA and 5 uA codes", ratio));
+            end
+        end
+    end
+
     task automatic report();
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
@@ -222,6 +288,8 @@ module tb_kowtr_seq;
         start = 1'b0;
         wait_falling(4);
 
+        if (ratio_checks != RATIO_RUNS)
+            fail($sformatf("model output ratio read in %0d runs, expected %0d", ratio_checks, RATIO_RUNS));
         if (runs_completed != 2)
             fail($sformatf("%0d runs completed, expected 2", runs_completed));
         if (!done)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -16,7 +17,9 @@ SOURCES = {
     "sqdc": "extracted block",
 }
 CONVERTER = "converter, squarer and mirror extracted"
-PENDING_NOTE = "unmet, listed in signoff/pending"
+
+# signoff's verdict on a row, as the table words it
+STATUS = {"pass": "met", "fail": "unmet", "n/a": "not judged"}
 
 
 class TableError(Exception):
@@ -52,6 +55,25 @@ def values_of(path):
     return values
 
 
+def verdicts_of(path):
+    """Each row's status in signoff's own report, with 'pending' where the row is listed."""
+    try:
+        report = json.loads(Path(path).read_text())
+        items = report["checks"]["spec"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"cannot read the spec items of {path}: {error}") from None
+    verdicts = {}
+    for item in items:
+        try:
+            status = STATUS[item["status"]]
+        except KeyError:
+            raise TableError(f"{path}: unknown item {item}") from None
+        if item.get("pending"):
+            status += ", pending"
+        verdicts[item["name"]] = status
+    return verdicts
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -59,10 +81,6 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
-
-
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def cells_of(row, found):
@@ -85,16 +103,18 @@ def table(configs, runs):
     for config in configs:
         name = Path(config).stem
         values = values_of(Path(runs) / name / "spec" / "values.csv")
+        verdicts = verdicts_of(Path(runs) / name / "report.json")
         for row in rows_of(config):
             found = values.get(row["name"], [])
             bench = row["figure"].split(".")[0]
             source = SOURCES.get(bench, CONVERTER)
-            if not found:
-                status = "not measured"
-            elif all(holds(row, value) for _, value in found):
-                status = "met"
+            # A stretch row gates nothing, so signoff prints it without a verdict.
+            if row.get("stretch"):
+                status = "printed (stretch)"
+            elif row["name"] in verdicts:
+                status = verdicts[row["name"]]
             else:
-                status = "printed (stretch)" if row.get("stretch") else PENDING_NOTE
+                raise TableError(f"{row['name']} has no verdict in the report of {name}")
             cells, extra = cells_of(row, found)
             lines += [f"   * - {row['name']}", f"     - {limit_text(row)}",
                       *[f"     - {cell}" for cell in cells], f"     - {extra}",
