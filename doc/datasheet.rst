@@ -1,10 +1,82 @@
 KOWTR datasheet
 ===============
 
-KOWTR converts the core current of the crystal oscillator into a DC current equal
-to its RMS value. It is built on sky130 from nfet_01v8, nfet_01v8_lvt, pfet_01v8
-and cap_mim_m3_1, runs from 1.71 to 1.89 V and -40 to 85 C, and takes inputs from
-4 to 24 MHz.
+KOWTR is the amplitude detector of the crystal oscillator in a sky130
+microcontroller. It converts the oscillator core's bipolar current into a DC
+current equal to its RMS value, by MOS translinear implicit computation. It is
+built from nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, and a 2-bit
+DAC with a SystemVerilog sequencer lets a production tester check it without a
+16 MHz source.
+
+Block diagram
+-------------
+
+::
+
+   iin --+--> INPUT --X--> SQUARER --isq/8--> LPF (fold, Ic/8, C_AV) --vf--> FBMIRROR --+--> IB, IB, 2*IB
+         |    (pin cascode,  ^  (chopped roles,                               (F unit)   |    back to the squarer
+   DAC --+     1:2 rotated)  |   os servo)                                               +--> G copy --> OUTPUT --> iout
+   (test_en b0 b1 pol)       +------------------- IB, IB, 2*IB (chopped unit groups) <---+
+   CLKGEN: chop_clk to the two chop phases and the three-phase input rotation
+   BIAS: ibias and en to every block
+   SEQUENCER (rtl/kowtr_seq.sv): tester clock to test_en, b0, b1, pol, chop_clk, flag, done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - iin
+     - in
+     - bipolar input current, pin held near 0.3 V by the input cascode
+   * - iout
+     - out
+     - RMS current sourced into the amplitude loop's nfet diode, 0 V to vdd - 0.5 V
+   * - ibias
+     - in
+     - 10 uA reference into the pin, off when en is low
+   * - en
+     - in
+     - high for on, low for power-down
+   * - chop_clk
+     - in
+     - 1 to 2 MHz square wave, from the sequencer in test mode
+   * - test_en, b0, b1, pol
+     - in
+     - test DAC, 5 uA x (b0 + 2 b1), pol high sources into iin
+
+The sequencer's own pins are clk (tester clock, 2 MHz), rst_n and start in,
+and test_en, b0, b1, pol, chop_clk, flag and done out.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input
+     - 4 to 24 MHz, 5 to 20 uA peak, crest factor up to 2 (sqrt(2 r) with r = 2)
+   * - Source
+     - the oscillator's replica output, modelled as 1 Mohm with 0.1 pF
+   * - Chop clock
+     - 1 to 2 MHz
+   * - Reference
+     - 10 uA into ibias
+   * - Load
+     - nfet_01v8 diode of the amplitude loop (w=2 l=1 in the benches)
 
 Operation
 ---------
@@ -77,11 +149,17 @@ Blocks
 Results
 -------
 
-The figure of every row at every corner is in the table of the README, from the
-whole sign-off run of commit ab6bb86 with the squarer and the feedback mirror
-extracted. The block
-figures below come from the block benches (``make NAME CORNER=...``, plain
-ngspice on the schematic of one leaf).
+The table below is written by ``make datasheet`` from a whole sign-off run. The
+converter rows simulate the squarer and the feedback mirror from their extracted
+layouts and every other leaf from its schematic with estimated wire loads. The
+model rows compare the model, fitted at each corner, with one converter run of
+that corner. The block rows come from the blocks' own configurations
+(extracted).
+
+.. include:: results.rst
+
+The block figures below come from the block benches (``make NAME CORNER=...``,
+plain ngspice on the schematic of one leaf, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -133,20 +211,69 @@ inner nets stay short.
 
 .. image:: plots/kowtr_squarer.png
 
-Plots of the first cut
-----------------------
+Model
+-----
 
-The plots below are made by ``tools/plots.py`` from the tt runs of the first cut
-(schematic, ``make settle startup step testmode``) and are kept until the runs of
-revision 3 replace them.
+``model/kowtr_model.sv`` is a real-number model for chip simulations. It
+follows the loop's equations: the input with its gain Kin and pole, the
+up-down squarer X^2/(8 IB) with its fitted law gain and excess and its
+rectification beyond |X| = 4 IB, the fold and Ic/8 into the filter with time
+constant tau, the feedback ratio M and the output copy G, the preset and linear
+floors, power-down, the test DAC and the chop edges. Its parameters carry the
+names of those quantities.
+
+The model bench (``make model CORNER=...``, run by the sign-off at every corner)
+fits the parameters from block runs of that corner. ``model/blocks.sp`` opens
+the loop at the squarer and reads G, M, the fold and Ic/8 under chopping, tau
+and the input's Kin and 16 MHz loss from AC runs at the operating point.
+``model/sqmean.sp`` reads the squarer's mean isq at six points of a held sine.
+The bench then runs the model in Icarus and the converter in ngspice on the same
+16 MHz, 20 uA peak sine, and prints the model's agreement with the transistors
+(row model_agreement) and the fitted parameters.
+
+MODEL_AGREEMENT_TEXT
+
+The records below come from the model fitted at tt (``make model-records``,
+tables in the model records note). They are optimistic by the model's
+disagreement at tt.
+
+.. image:: plots/model_error_amplitude.png
+
+.. image:: plots/model_error_frequency.png
+
+Test mode and sequencer
+-----------------------
+
+The sequencer is clocked by the tester at 2 MHz. It holds each code of 5, 10
+and 15 uA for 40 tester cycles, chops the DAC into a 1 MHz square wave of both
+polarities and raises flag on the last 10 cycles of each code. The tester reads
+iout while flag is high. Its testbench (``rtl/tb_kowtr_seq.sv``) drives the
+model with it and checks the codes, pol, chop_clk, the flag timing, done, the
+model's ratio of the 10 and 5 uA codes, and that no output is unknown after
+reset.
+
+The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd
+(``flow/``, ``make seq-flow``), with the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners and a 5 % derate.
+
+FLOW_TABLE
+
+Plots
+-----
+
+Each plot is made by ``tools/plots.py`` (``make datasheet``) from the tt runs
+of the sign-off run named in its caption, with the squarer and the feedback
+mirror extracted.
 
 .. image:: plots/settle.png
+
+.. image:: plots/ripple4.png
+
+.. image:: plots/testmode.png
 
 .. image:: plots/startup.png
 
 .. image:: plots/step.png
-
-.. image:: plots/testmode.png
 
 Known limits
 ------------
@@ -166,7 +293,19 @@ Known limits
   one Ic does not cover cold and hot corners alike.
 - At the ss_cold crossing with low-resistance poly, sa sits at 0.35 V, below its
   0.40 V window, because its level is set by a poly resistor.
-- There is no real-number model yet, and the sequencer has not been through the
-  OpenROAD flow.
-- Every row that is not met is listed with its figure and attempts in
-  ``signoff/pending``.
+- The model reads above the converter at every corner, because it has no term
+  for the chopped dynamics of the loop (the chop edges and the pair exchange's
+  charge on the mirror's unit nodes), which the block runs at their operating
+  point do not show. At ss_hot the converter itself is far off.
+- Until the G-copy fault's row err_16m_20u_tt is met, that fault is caught by
+  the fitted output ratio alone.
+
+Pending rows
+------------
+
+Every row that is not met, and every part of the specification not built yet,
+stands in ``signoff/pending`` with its figure and attempts, and CI prints it.
+While it holds a row the verdict is SIGNOFF OPEN, never SIGNOFF PASS.
+
+.. literalinclude:: ../signoff/pending
+   :language: none
