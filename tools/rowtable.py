@@ -2,6 +2,7 @@
 import argparse
 import csv
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -44,11 +45,16 @@ def values_of(path):
     values = {}
     try:
         with open(path, newline="") as handle:
-            for record in csv.DictReader(handle):
+            reader = csv.DictReader(handle)
+            if not {"row", "where", "value"} <= set(reader.fieldnames or []):
+                raise TableError(f"{path}: the header has no row, where and value")
+            for record in reader:
                 try:
                     value = float(record["value"])
-                except (KeyError, TypeError, ValueError):
-                    raise TableError(f"{path}: unreadable line {record}") from None
+                except (TypeError, ValueError):
+                    value = math.nan
+                if None in record or None in record.values() or not math.isfinite(value):
+                    raise TableError(f"{path}: unreadable line {reader.line_num}")
                 values.setdefault(record["row"], []).append((record["where"], value))
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}") from None
@@ -66,11 +72,12 @@ def verdicts_of(path):
     for item in items:
         try:
             status = STATUS[item["status"]]
-        except KeyError:
+            name = item["name"]
+        except (KeyError, TypeError):
             raise TableError(f"{path}: unknown item {item}") from None
         if item.get("pending"):
             status += ", pending"
-        verdicts[item["name"]] = status
+        verdicts[name] = status
     return verdicts
 
 
@@ -122,13 +129,13 @@ def table(configs, runs):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table of a sign-off run for the datasheet.")
     parser.add_argument("configs", nargs="+", help="signoff configurations, in table order")
     parser.add_argument("--runs", default="build/signoff", help="folder holding NAME/spec/values.csv")
     parser.add_argument("--label", required=True, help="the run, for the table's first line")
     parser.add_argument("--out", required=True)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     try:
         body = table(args.configs, args.runs)
     except TableError as error:

@@ -82,7 +82,8 @@ The converter's main bench, the 16 MHz error at 20 uA peak at tt:
 
     make rms16
 
-The tests (measurement tool, sequencer testbench), which CI calls:
+The tests (measurement and fit scripts, sequencer testbench around the model),
+which CI calls:
 
     make test
 
@@ -90,7 +91,11 @@ Any other bench runs the same way (`make flat CORNER=ss_hot`). The block benches
 in `benches/blocks/` run one leaf at one corner outside CI, with a fixed-seed
 mismatch sample on request (`make sqlaw CORNER=ss_cold`, `make inblock SEED=3`).
 `make layout` draws the two layouts into `build/layout/` and `make layout-png`
-renders their pictures.
+renders their pictures. `make model CORNER=ss_cold` runs the model bench at one
+corner, `make seq-flow` takes the sequencer through the stock OpenROAD flow into
+`build/flow/`, `make model-records` runs the model's long records into
+`doc/records/`, and `make datasheet RUN="..."` writes the datasheet's results
+table and plots from a finished sign-off run in `build/signoff/`.
 
 ## Sign-off
 
@@ -104,10 +109,12 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
 The tools come with the machine: ngspice 45 with XSPICE d_cosim, Icarus Verilog,
-Yosys, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`), the sky130A
+Yosys with read_slang, OpenROAD and the stock OpenROAD flow (`FLOW_HOME`),
+OpenSTA, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`), the sky130A
 kit under `PDK_ROOT` and `signoff`. `.ci/run` installs the rest (make, patch,
-numpy, pytest), and `make test` installs numpy and pytest itself where they are
-missing.
+time, numpy, pytest), and `make test` installs numpy and pytest itself where they
+are missing. The records and the datasheet's plots also need matplotlib, which
+their make targets install.
 
 The whole sign-off run of commit ab6bb86 took 153.2 CPU minutes (24.1 minutes on 8
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
@@ -124,8 +131,13 @@ KLU, a 3 ns step and windows no longer than their rows need.
 | `benches/blocks/` | block benches, one leaf at one corner, outside CI |
 | `layout/` | klayout.db drawing scripts and their shared device module |
 | `rtl/` | sequencer and its testbench |
+| `model/` | real-number model, its testbenches, the model bench's decks and the fit at tt |
+| `flow/` | the sequencer's configuration, constraints and timing script for the stock flow |
 | `tools/rmserr.py` | error, ripple, settling, ratio and overshoot measurement |
+| `tools/modelbench.py`, `tools/modelfit.py` | model bench and its parameter fit |
+| `tools/flowfig.py` | the flow's DRC, antenna and slack figures |
+| `tools/records.py`, `tools/rowtable.py`, `tools/plots.py` | model records, results table and plots |
 | `tools/corner.py` | model header of one corner for the block benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and failure notes |
+| `doc/` | datasheet, model records, design review and failure notes |
