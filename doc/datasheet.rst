@@ -90,7 +90,7 @@ signal, and the loop gives
 
     sqrt(I1) + sqrt(I2) = sqrt(I3) + sqrt(I4),  I1 = I2 = IB,  I4 - I3 = X
 
-so that I3 + I4 = 2*IB + X^2/(8*IB) while |X| <= 4*IB. The feedback mirror takes
+so that I3 + I4 = 2*IB + X^2/(8*IB) while ``|X| <= 4*IB``. The feedback mirror takes
 2*IB back at the sum node os, which leaves isq = X^2/(8*IB). The squarer sources
 isq/8 into the filter, which folds it onto vf, where the gates of the 82 mirror
 units and 3.6 pF of MIM average it, less a compensation current Ic/8 (Ic about
@@ -217,7 +217,7 @@ Model
 ``model/kowtr_model.sv`` is a real-number model for chip simulations. It
 follows the loop's equations: the input with its gain Kin and pole, the
 up-down squarer X^2/(8 IB) with its fitted law gain and excess and its
-rectification beyond |X| = 4 IB, the fold and Ic/8 into the filter with time
+rectification beyond ``|X| = 4 IB``, the fold and Ic/8 into the filter with time
 constant tau, the feedback ratio M and the output copy G, the preset and linear
 floors, power-down, the test DAC and the chop edges. Its parameters carry the
 names of those quantities.
@@ -231,7 +231,47 @@ The bench then runs the model in Icarus and the converter in ngspice on the same
 16 MHz, 20 uA peak sine, and prints the model's agreement with the transistors
 (row model_agreement) and the fitted parameters.
 
-MODEL_AGREEMENT_TEXT
+The sign-off run of commit 662db6e gave the figures below (model against the
+converter with the squarer and the feedback mirror extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model error
+     - Converter error
+     - Agreement
+     - Fitted G
+     - Fitted tau
+   * - tt
+     - -1.72 %
+     - -4.26 %
+     - +2.60 %
+     - 15.97
+     - 7.19 us
+   * - ss_cold
+     - -1.26 %
+     - -3.24 %
+     - +2.00 %
+     - 15.96
+     - 6.65 us
+   * - ss_hot
+     - -2.85 %
+     - -15.75 %
+     - +15.26 %
+     - 16.00
+     - 7.90 us
+   * - ff_hot
+     - -2.81 %
+     - -5.99 %
+     - +3.33 %
+     - 16.00
+     - 7.60 us
+
+The agreement row is met only at ss_cold. The model has no term for the
+loop's chopped dynamics, which cost the converter about 2.5 points at tt, and at
+ss_hot the converter's own error comes from the loop-gate ceiling listed
+under known limits. The row stands in ``signoff/pending`` with its attempts.
 
 The records below come from the model fitted at tt (``make model-records``,
 tables in the model records note). They are optimistic by the model's
@@ -256,7 +296,33 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd
 (``flow/``, ``make seq-flow``), with the slow (ss, 100 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) Liberty corners and a 5 % derate.
 
-FLOW_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - Routed DRC violations
+     - 0
+     -
+     - 0
+   * - Antenna violations
+     - 0
+     -
+     - 0
+   * - Worst setup slack
+     - 147.9 ns
+     - 149.1 ns
+     - 0 or more
+   * - Worst hold slack
+     - 0.375 ns
+     - 0.155 ns
+     - 0 or more
+
+These are the flow's own figures from the sign-off run of commit 662db6e (routed
+layout with its extracted parasitics, read by OpenSTA one corner at a time). The
+testbench around the model read no failure and no unknown output.
 
 Plots
 -----
@@ -297,8 +363,10 @@ Known limits
   for the chopped dynamics of the loop (the chop edges and the pair exchange's
   charge on the mirror's unit nodes), which the block runs at their operating
   point do not show. At ss_hot the converter itself is far off.
-- Until the G-copy fault's row err_16m_20u_tt is met, that fault is caught by
-  the fitted output ratio alone.
+- Until err_16m_20u_tt is met, the G-copy fault is caught by the fitted output
+  ratio alone.
+- With a 4 ns time step in place of 3 ns the converter's rotation divider loses
+  its token at tt (rms16 reads +25.6 %), so its race is not fully closed.
 
 Pending rows
 ------------
@@ -307,5 +375,5 @@ Every row that is not met, and every part of the specification not built yet,
 stands in ``signoff/pending`` with its figure and attempts, and CI prints it.
 While it holds a row the verdict is SIGNOFF OPEN, never SIGNOFF PASS.
 
-.. literalinclude:: ../signoff/pending
-   :language: none
+.. include:: ../signoff/pending
+   :literal:

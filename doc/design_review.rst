@@ -182,7 +182,7 @@ column are those of the runs named there.
      - A 1 ns maximum step, benches only as long as their rows need, and a
        sequencer hold only as long as the loop needs to settle. .ci/run prints
        the CPU minutes of the sign-off run.
-     - The CPU time printed by .ci/run. 153.2 CPU minutes, 24.1 minutes on 8 cores, for the sign-off run of commit ab6bb86, against 150; listed as ci_time
+     - The CPU time printed by .ci/run. 153.4 CPU minutes, 22.6 minutes on 8 cores, for the sign-off run of commit 662db6e with the model bench and the flow, against 150; listed as ci_time
    * - 16
      - Chop edges charge isq: each edge put 59 fC into isq at 5 uA (101 fC with
        the mirror units), +13 to +23 % of isq, because the non-overlap gap

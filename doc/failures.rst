@@ -317,3 +317,30 @@ benches by about 30 % with rms16 moving by 0.0002 points, a 3 ns step moved the
 output by 0.07 % against 2 ns, and the supply bench now runs only the part that
 its temperature needs. Gear integration was slower (229 against 162 s) and
 ngspice's bypass option moved rms16 at tt from -6.15 to -1.35 %, so neither is used.
+
+Model above the converter
+-------------------------
+
+The first model bench fitted the model from the 69 us filter-chain run and read
++1.84 % against the converter at tt, but took about 6 CPU minutes a corner. Fitted
+from operating points and AC runs of the blocks it read +2.64 %, and with the
+feedback ratios read under chopping +2.60 % (sign-off run of commit 662db6e:
++2.00 % at ss_cold, +3.33 % at ff_hot, +15.3 % at ss_hot). Reading the input's
+loss on the 16 MHz sine itself gave 0.08 % against 0.30 % small-signal, and the
+squarer on a 16 MHz sine at fixed IB lost 0.37 % of isq against its held
+levels, so neither the input nor the squarer's bandwidth carries the gap. What
+the model lacks is the loop's chopped dynamics, the chop edges and the charge
+that the pair exchange moves on the mirror's unit nodes, which cost the
+converter about 2.5 points at tt and show in no block at its operating point.
+At ss_hot the converter itself is 15.8 % low.
+
+Rotation token lost at a 4 ns step
+----------------------------------
+
+To save CPU time, rms16 was run at a 4 ns maximum step in place of 3 ns. At tt
+the output rose from 13.4 to 20.1 uA between 17 and 19 us and the run read
++25.6 %, the signature of a lost rotation token. The rotation divider's race is
+therefore not fully closed by the long-L hold delays. The converter benches stay
+at 3 ns, and the race stands in the pending list. The 4 MHz ripple bench at 6 ns
+read 3.507 % against 3.517 % and test mode at 25 ns read the same ratio, but
+neither step was taken up.

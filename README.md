@@ -29,7 +29,7 @@ and every converter bench simulates both from their extraction.
 
 ## Results
 
-Figures come from one whole `signoff run`, the CI run of commit ab6bb86. The
+Figures come from one whole `signoff run`, the CI run of commit 662db6e. The
 squarer and the feedback mirror are simulated from their extracted layouts, and
 every other leaf from its schematic with estimated wire loads.
 
@@ -45,24 +45,31 @@ every other leaf from its schematic with estimated wire loads.
 | startup | -0.70 % | -0.44 % | -3.62 % | -0.92 % | within 2 % | unmet |
 | loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
 | squarer_step | 7.81 % | 6.47 % | 5.27 % | 9.09 % | below 10 % | met |
-| test_ratio | 1.993 | 1.996 | 1.981 | 1.979 | 2.00 within 4 % | met |
+| test_ratio | 1.993 | 1.996 | 1.980 | 1.978 | 2.00 within 4 % | met |
 | test_ratio_mismatch | 1.937 to 2.033 (6 samples) | | | | 2.00 within 4 % | met |
 | idd_on | 232.6 uA | | | | below 250 uA at tt | met |
 | idd_off_85c | 2.1 nA | 1.4 nA | 1.4 nA | 4.2 nA | below 1 uA at 85 C | met |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | | | | 0 | met |
+| model_agreement (model against extracted converter) | +2.60 % | +2.00 % | +15.3 % | +3.33 % | within 2 % | unmet |
+| seq_bench, seq_reset (RTL in Icarus, around the model) | 0 failures, 0 unknown outputs | | | | 0 | met |
+| seq_drc, seq_antenna (routed sequencer) | 0, 0 | | | | 0 | met |
+| seq_setup, seq_hold (routed, slow and fast Liberty, 5 % derate) | slow 147.9 and 0.375 ns, fast 149.1 and 0.155 ns | | | | 0 or more | met |
+| model_output_ratio (project, fitted G) | 15.97 | 15.96 | 16.00 | 16.00 | 16 within 2 % | met |
 | err_16m_5u_mismatch (project) | -6.74 to -4.31 % (3 samples) | | | | within 6 % | unmet |
 | ripple_4m_chop1m_mismatch (project) | 6.68 to 7.10 % (3 samples) | | | | below 2 % | unmet |
 | crest3_tt (stretch) | -48.7 % | | | | within 5 % | printed |
 | kowtr_squarer sq_law (extracted, own configuration) | 5.23 % | 7.36 % | 1.98 % | 2.35 % | -0.1 to 9.4 % | met |
 | kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.007 | 15.996 | 15.978 | 16.011 | 16 within 1 % | met |
 
-Both drawn blocks pass Magic and KLayout DRC and netgen LVS. The planted faults
-built so far are caught: the offset branch at os sized for one IB in the feedback
-mirror, a dummy gate on vf in its layout and an early flag in the sequencer. The
-second circuit fault waits for the model. The model, the sequencer's OpenROAD
-flow and their rows are not built yet. `signoff/pending` lists every
-unmet row and open part with its figure, its attempts and the reason, and CI
-prints it. Until it is empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
+Both drawn blocks pass Magic and KLayout DRC and netgen LVS. The four planted
+faults are caught: the offset branch at os sized for one IB in the feedback
+mirror, the G copy one unit short (which moves the model's fitted output ratio),
+a dummy gate on vf in the mirror's layout and an early flag in the sequencer.
+The model reads above the converter at every corner, because it has no term for
+the loop's chopped dynamics. `signoff/pending` lists every unmet row and open
+part with its figure, its attempts and the reason, and CI prints it. Until it is
+empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) has the same figures with their limits, plots and known
+limits, and the model's long records are in `doc/records.rst`.
 
 ## Pins
 
@@ -116,11 +123,13 @@ time, numpy, pytest), and `make test` installs numpy and pytest itself where the
 are missing. The records and the datasheet's plots also need matplotlib, which
 their make targets install.
 
-The whole sign-off run of commit ab6bb86 took 153.2 CPU minutes (24.1 minutes on 8
+The whole sign-off run of commit 662db6e took 153.4 CPU minutes (22.6 minutes on 8
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
-machine, and is listed in `signoff/pending` as ci_time. The same content read
-124.8 to 155.1 CPU minutes in three runs on this shared machine. `.ci/run` prints the figure of every run. The converter benches use
-KLU, a 3 ns step and windows no longer than their rows need.
+machine, and is listed in `signoff/pending` as ci_time. The run before the model
+bench and the flow were added read 124.8 to 155.1 CPU minutes for the same
+content on this shared machine. `.ci/run` prints the figure of every run. The
+converter benches use KLU, a 3 ns step and windows no longer than their rows
+need, and test mode a 10 ns step.
 
 ## Layout of the repository
 
