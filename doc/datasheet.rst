@@ -366,7 +366,8 @@ Known limits
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the fitted output
   ratio alone.
 - With a 4 ns time step in place of 3 ns the converter's rotation divider loses
-  its token at tt (rms16 reads +25.6 %), so its race is not fully closed.
+  its token at tt (rms16 reads +25.6 %). Whether this is a race in the divider or
+  the step's integration error is not isolated yet.
 
 Pending rows
 ------------
