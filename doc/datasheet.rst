@@ -365,9 +365,10 @@ Known limits
   point do not show. At ss_hot the converter itself is far off.
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the fitted output
   ratio alone.
-- With a 4 ns time step in place of 3 ns the converter's rotation divider loses
-  its token at tt (rms16 reads +25.6 %). Whether this is a race in the divider or
-  the step's integration error is not isolated yet.
+- With a 4 ns time step in place of 3 ns the converter's rotation divider gains
+  a token at tt. A second token holds two input units as diodes for 2 us
+  and rms16 reads +25.6 %. Whether this is a race in the divider or the step's
+  integration error is not isolated yet.
 
 Pending rows
 ------------

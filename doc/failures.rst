@@ -339,9 +339,12 @@ Rotation token lost at a 4 ns step
 
 To save CPU time, rms16 was run at a 4 ns maximum step in place of 3 ns. At tt
 the output rose from 13.4 to 20.1 uA between 17 and 19 us and the run read
-+25.6 %, the signature of a lost rotation token. That run saved no latch
-nodes, so whether a race that the long-L hold delays leave open or the larger
-step's own integration error flips a latch is not isolated yet. The converter
++25.6 %. Probes of r0 to r2 and ck4 in a copy showed that at the ck4 edges of
+1.127 and 17.127 us unit 0 kept its token while unit 1 took it, so two input
+units were diodes for 2 us until the ring's NOR feedback cleared the second
+token. Both events fall at the same point of a 16 us pattern, and whether a latch
+race that the long-L hold delays leave open or the larger step's own integration
+error keeps unit 0 set is not isolated yet. The converter
 benches stay at 3 ns, and the case stands in the pending list. The 4 MHz ripple bench at 6 ns
 read 3.507 % against 3.517 % and test mode at 25 ns read the same ratio, but
 neither step was taken up.
