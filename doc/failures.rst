@@ -334,8 +334,8 @@ that the pair exchange moves on the mirror's unit nodes, which cost the
 converter about 2.5 points at tt and show in no block at its operating point.
 At ss_hot the converter itself is 15.8 % low.
 
-Rotation token lost at a 4 ns step
-----------------------------------
+Second rotation token at a 4 ns step
+------------------------------------
 
 To save CPU time, rms16 was run at a 4 ns maximum step in place of 3 ns. At tt
 the output rose from 13.4 to 20.1 uA between 17 and 19 us and the run read
