@@ -346,5 +346,8 @@ token. Both events fall at the same point of a 16 us pattern, and whether a latc
 race that the long-L hold delays leave open or the larger step's own integration
 error keeps unit 0 set is not isolated yet. The converter
 benches stay at 3 ns, and the case stands in the pending list. The 4 MHz ripple bench at 6 ns
-read 3.507 % against 3.517 % and test mode at 25 ns read the same ratio, but
-neither step was taken up.
+read 3.507 % against 3.517 % at tt and test mode at 25 ns read the same ratio.
+In the whole sign-off run of commit c5aac38 the 6 ns step moved ripple_4m at
+ss_cold from 2.69 to 3.34 %, and the run read 161.8 CPU minutes against 153.4
+for the run before, because rms16 with unchanged decks took 15 % longer on this
+shared machine. Both steps were reverted.
