@@ -3,10 +3,8 @@ KOWTR output ripple at 4 MHz, 20 uA peak, chop clock at 1 MHz
 .include $ROOT/benches/fixture.inc
 
 .control
-* A 4 MHz sine allows a 6 ns step. At tt ripple4 read 3.507 % against 3.517 % at 3 ns,
-* for three quarters of the CPU time.
 save i(vms) i(vmi) i(vmo)
-tran 6n 24u
+tran 3n 24u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

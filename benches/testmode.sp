@@ -57,13 +57,12 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 * 0.1 % (1.9934 against 1.9957 at tt) in about a third less time.
 .options xtrtol=7 rshunt=1e12
 
-* The input here is a 1 MHz square wave, so the step limit is 25 ns. At tt the ratio read
-* 1.99343 at 3 ns and 1.99329 at 10 and 25 ns. Side by side, 25 ns took 12 % less CPU
-* time than 10 ns, and 10 ns 44 % less than 3 ns.
+* The input here is a 1 MHz square wave, so the step limit is 10 ns. Against 3 ns the
+* ratio moved from 1.99343 to 1.99329 at tt on the schematics, for 56 % of the CPU time.
 
 .control
 save i(vmi) i(vmo) v(test_en)
-tran 25n 42.5u
+tran 10n 42.5u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
