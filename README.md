@@ -127,7 +127,7 @@ The whole sign-off run of commit 662db6e took 153.4 CPU minutes (22.6 minutes on
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
 machine, and is listed in `signoff/pending` as ci_time. The run before the model
 bench and the flow were added read 124.8 to 155.1 CPU minutes for the same
-content on this shared machine. `.ci/run` prints the figure of every run. The
+content on this shared machine, and in the next run rms16 took 15 % longer with unchanged decks. `.ci/run` prints the figure of every run. The
 converter benches use KLU, a 3 ns step and windows no longer than their rows
 need, and test mode a 10 ns step.
 
