@@ -365,10 +365,9 @@ Known limits
   point do not show. At ss_hot the converter itself is far off.
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the fitted output
   ratio alone.
-- With a 4 ns time step in place of 3 ns the converter's rotation divider gains
-  a token at tt. A second token holds two input units as diodes for 2 us
-  and rms16 reads +25.6 %. Whether this is a race in the divider or the step's
-  integration error is not isolated yet.
+- The benches need a 3 ns step. At 4 ns with ngspice's default truncation-error
+  tolerance the rotation divider gains a second token at tt and rms16 reads
+  +25.6 %, while at 4 ns with trtol 1 it reads -4.25 %.
 
 Pending rows
 ------------

@@ -342,10 +342,11 @@ the output rose from 13.4 to 20.1 uA between 17 and 19 us and the run read
 +25.6 %. Probes of r0 to r2 and ck4 in a copy showed that at the ck4 edges of
 1.127 and 17.127 us unit 0 kept its token while unit 1 took it, so two input
 units were diodes for 2 us until the ring's NOR feedback cleared the second
-token. Both events fall at the same point of a 16 us pattern, and whether a latch
-race that the long-L hold delays leave open or the larger step's own integration
-error keeps unit 0 set is not isolated yet. The converter
-benches stay at 3 ns, and the case stands in the pending list. The 4 MHz ripple bench at 6 ns
+token. The same run with the truncation-error tolerance trtol at 1 in place of
+7 read -4.25 % (against -4.26 % at 3 ns), with one token throughout, so the
+second token comes from the integration error of the larger step and not from
+the circuit. That run took 65 % more CPU time than 3 ns, and the converter
+benches stay at 3 ns. The 4 MHz ripple bench at 6 ns
 read 3.507 % against 3.517 % at tt and test mode at 25 ns read the same ratio.
 In the whole sign-off run of commit c5aac38 the 6 ns step moved ripple_4m at
 ss_cold from 2.69 to 3.34 %, and the run read 161.8 CPU minutes against 153.4
