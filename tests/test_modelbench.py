@@ -155,11 +155,13 @@ cp "$include" "$image"
 
 FAKE_VVP = """#!/bin/sh
 grep -q KOWTR_MODEL_PARAMETERS "$2" || exit 1
-mean=${3#+transistor_mean=}
+case " $* " in
+  *" +stop_time=23000 +window=3000 "*) ;;
+  *) echo "not the converter's window: $*"; exit 1 ;;
+esac
 echo "iout_ua = 14.1000"
 echo "rms_ua = 14.1421"
 echo "err_pct = -0.298"
-awk -v mean="$mean" 'BEGIN { printf "agree_pct = %.3f\\n", 100 * (14.1e-6 / mean - 1) }'
 """
 
 

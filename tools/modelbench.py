@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-WINDOW = ["--period", "62.5n", "3u", "--end", "23u", "--span", "3u"]
+# Converter and model are read over the same window, the last 3 us of a 23 us run.
+STOP_NS = 23000
+WINDOW_NS = 3000
+WINDOW = ["--period", "62.5n", f"{WINDOW_NS}n", "--end", f"{STOP_NS}n", "--span", f"{WINDOW_NS}n"]
 
 
 class BenchError(Exception):
@@ -84,20 +87,21 @@ def main():
             raise BenchError("the converter's mean output is missing or not positive")
 
         # MODEL
-        image = work / "tb_kowtr_model.vvp"
+        image = work / "tb_records.vvp"
         run(["iverilog", "-g2012", "-DKOWTR_MODEL_FIT", "-I", str(work), "-o", str(image),
-             str(ROOT / "model" / "kowtr_model.sv"), str(ROOT / "model" / "tb_kowtr_model.sv")],
+             str(ROOT / "model" / "kowtr_model.sv"), str(ROOT / "model" / "tb_records.sv")],
             work / "model_build.log", work)
-        model = figures_of(run(["vvp", "-n", str(image), f"+transistor_mean={transistor_ua * 1e-6:.9e}"],
+        model = figures_of(run(["vvp", "-n", str(image), "+waveform=sine", "+amplitude=20e-6",
+                                "+frequency=16e6", f"+stop_time={STOP_NS}", f"+window={WINDOW_NS}"],
                                work / "model.log", work), "the model")
-        for name in ("agree_pct", "err_pct", "iout_ua"):
+        for name in ("err_pct", "iout_ua"):
             if name not in model:
                 raise BenchError(f"the model printed no {name}, see {work / 'model.log'}")
     except (BenchError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
-    print(f"agree_pct = {model['agree_pct']:.4f}")
+    print(f"agree_pct = {100 * (model['iout_ua'] / transistor_ua - 1):.4f}")
     print(f"model_err_pct = {model['err_pct']:.4f}")
     print(f"converter_err_pct = {measured['err_pct']:.4f}")
     print(f"model_out_ua = {model['iout_ua']:.4f}")
