@@ -1,15 +1,15 @@
 import contextlib
-import importlib.util
 import io
 import os
 import re
 import shutil
-import stat
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from toolload import executable, load_tool
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "flowfig.py"
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
@@ -21,15 +21,7 @@ FIGURE = re.compile(r"(\w+) = (\S+)")
 SLACKS = {"slow": (147.91, 0.375), "fast": (149.204, 0.118)}
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("flowfig", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-flowfig = load_tool()
+flowfig = load_tool(TOOL)
 
 
 # FAKE FLOW TREE
@@ -227,10 +219,6 @@ def test_sta_error_line():
 # WHOLE SCRIPT ON AN EARLIER RUN
 # make and sta are replaced by scripts on PATH, so the corners' Liberty files
 # and reports are known.
-
-def executable(path, text):
-    path.write_text(text)
-    path.chmod(path.stat().st_mode | stat.S_IXUSR)
 
 
 @pytest.fixture

@@ -1,15 +1,15 @@
 import contextlib
-import importlib.util
 import io
 import math
 import os
 import re
 import shutil
-import stat
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from toolload import executable, load_tool
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "modelbench.py"
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -22,21 +22,7 @@ CONVERTER_OUT = 14.0e-6  # A, of the fake converter run
 MODEL_OUT = 14.1e-6  # A, of the fake model run
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("modelbench", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-modelbench = load_tool()
-
-
-def executable(path, text):
-    path.write_text(text)
-    path.chmod(path.stat().st_mode | stat.S_IXUSR)
-    return path
+modelbench = load_tool(TOOL)
 
 
 def bench_error(function, *args):

@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import math
 import os
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from toolload import load_tool
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "modelfit.py"
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -28,15 +29,7 @@ PEAKS_UA = (5.0, 5.0, 10.0, 10.0, 20.0, 20.0)
 BIASES_UA = tuple(peak * ratio for peak, ratio in zip(PEAKS_UA, [1 / math.sqrt(2), 0.6 * math.sqrt(2)] * 3))
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("modelfit", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-modelfit = load_tool()
+modelfit = load_tool(TOOL)
 
 
 # HELPERS

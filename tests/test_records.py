@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -6,20 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from toolload import load_tool
+
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "records.py"
 CASES = Path(__file__).resolve().parent / "cases" / "records"
 SMALL = CASES / "small.csv"
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("records", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-records = load_tool()
+records = load_tool(TOOL)
 
 PRINTED = """VCD info: dumpfile not written
 iout_ua = 13.91530

@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import math
 import re
@@ -9,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from toolload import load_tool
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "rmserr.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,15 +21,7 @@ FIGURE = re.compile(r"(\w+) = (\S+)")
 SINE = ["--in", "i(viin)", "--out", "i(viout)", "--period", 1e-6]  # for cases/wrdata_sine.txt
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("rmserr", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-rmserr = load_tool()
+rmserr = load_tool(TOOL)
 
 
 # HELPERS

@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import json
 import shutil
@@ -7,21 +6,15 @@ from pathlib import Path
 
 import pytest
 
+from toolload import load_tool
+
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "rowtable.py"
 CASES = Path(__file__).resolve().parent / "cases" / "rowtable"
 CONFIG = "tests/cases/rowtable/demo.toml"
 
 
-def load_tool():
-    # Compiled from source so that no bytecode is written next to the tool.
-    spec = importlib.util.spec_from_file_location("rowtable", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    exec(compile(TOOL.read_text(), str(TOOL), "exec"), module.__dict__)
-    return module
-
-
-rowtable = load_tool()
+rowtable = load_tool(TOOL)
 
 
 @pytest.fixture(autouse=True)
