@@ -9,7 +9,7 @@ BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqst
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 
-.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench model-records datasheet $(BENCHES) $(BLOCKS) clean
+.PHONY: all layout layout-png pydeps test signoff pending seq-image seq-bench seq-figures seq-synth seq-flow model-bench model-ratios model-records datasheet $(BENCHES) $(BLOCKS) clean
 
 all: seq-image layout
 
@@ -57,6 +57,10 @@ seq-flow:
 # corner that signoff gives (see tools/modelbench.py); run it with 'make model'.
 model-bench:
 	@$(PYTHON) tools/modelbench.py
+
+# The mirror ratios alone, from the block runs of the model bench (bench gratio)
+model-ratios:
+	@$(PYTHON) tools/modelbench.py --ratios
 
 # Error sweeps of the model fitted at tt, outside CI, into doc/records and doc/plots
 model-records:

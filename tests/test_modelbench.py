@@ -176,15 +176,15 @@ def bench(tmp_path, monkeypatch):
     return folder
 
 
-def call():
+def call(*arguments):
     stdout, stderr = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-        code = modelbench.main()
+        code = modelbench.main(list(arguments))
     return code, stdout.getvalue(), stderr.getvalue()
 
 
-def fails():
-    code, stdout, stderr = call()
+def fails(*arguments):
+    code, stdout, stderr = call(*arguments)
     assert code == 1
     assert stdout == ""
     assert stderr.startswith("modelbench: ") and stderr.count("\n") == 1, stderr
@@ -235,3 +235,31 @@ def test_signoff_variable_missing(bench, monkeypatch, name, value):
         monkeypatch.setenv(name, value)
     assert f"{name} is not set" in fails()
     assert not (bench.parent / "work").exists()
+
+
+# RATIOS ONLY
+# The fake ngspice knows blocks.sp alone here, so any other run fails the bench.
+
+def test_ratios(bench, tmp_path):
+    executable(bench / "ngspice", FAKE_NGSPICE.replace("sqmean.sp)", "nothing.sp)").replace("conv16.sp)", "none.sp)"))
+    code, stdout, stderr = call("--ratios")
+    assert code == 0, stderr
+    assert stdout == "output_ratio = 15.5\nfeedback_ratio = 16.25\nfold_ratio = 0.995\n"
+    assert not (tmp_path / "work" / "conv16.txt").exists()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("g_over_if", "g_copy"), "printed no g_over_if"),
+    (("ib_over_if = 1.625", "ib_over_if = -1.625"), "ib_over_if = -16.25 is not positive"),
+    (("fold_ratio = 9.95", "fold_ratio = 9.9x"), "'fold_ratio = 9.9x0000e-01' has no number"),
+])
+def test_ratios_garbled(bench, edit, words):
+    log = (bench / "blocks.log").read_text()
+    assert edit[0] in log
+    (bench / "blocks.log").write_text(log.replace(*edit))
+    assert words in fails("--ratios")
+
+
+def test_ratios_block_run_fails(bench):
+    executable(bench / "ngspice", FAKE_NGSPICE.replace('cat "$here/blocks.log"', "exit 2"))
+    assert "model/blocks.sp failed (exit code 2)" in fails("--ratios")

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -57,7 +58,21 @@ def ngspice(deck, name, work, environment):
     return text
 
 
-def main():
+def block_ratios(work, environment):
+    figures = figures_of(ngspice("model/blocks.sp", "blocks", work, environment), "the block runs")
+    for name in ("g_over_if", "ib_over_if", "fold_ratio"):
+        if name not in figures:
+            raise BenchError(f"the block runs printed no {name}, see {work / 'blocks.log'}")
+        if not figures[name] > 0:
+            raise BenchError(f"{name} = {figures[name]} is not positive")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the model from block runs and compare it with the converter.")
+    parser.add_argument("--ratios", action="store_true",
+                        help="only the block runs, printing the mirror ratios that the fit takes")
+    args = parser.parse_args(argv)
     try:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             if not os.environ.get(name):
@@ -66,6 +81,16 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         (work / ".spiceinit").write_text(SPICEINIT)
         environment = dict(os.environ, ROOT=str(ROOT))
+
+        # RATIOS ONLY
+        # The G copy and the IB units over IF, without the squarer law runs and the converter,
+        # so that a fault in the mirror costs one block run a corner.
+        if args.ratios:
+            ratios = block_ratios(work, environment)
+            print(f"output_ratio = {ratios['g_over_if']:.5g}")
+            print(f"feedback_ratio = {ratios['ib_over_if']:.5g}")
+            print(f"fold_ratio = {ratios['fold_ratio']:.5g}")
+            return 0
 
         # BLOCKS AND FIT
         blocks = work / "blocks.log"
