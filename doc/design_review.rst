@@ -253,3 +253,84 @@ column are those of the runs named there.
      - breaks err_16m_5u
      - Pin cascode and small mirror units (w=16 l=0.6) for the pole; no separate speed row yet.
      - ``err_16m_5u`` at ss_hot, ``make pinz``. ``make pinz``: 16 MHz loss at the trough at the 5 uA point 1.5 % (ss_cold) to 2.4 % (ss_hot, ff_hot) against 2 % for all losses. ``err_16m_5u`` reads -5.47 % at tt and -2.47 to -15.8 % over the corners (sign-off run of commit ab6bb86, squarer and feedback mirror extracted).
+
+Review of revision 3 as built
+-----------------------------
+
+Finding 27 comes from the sign-off run of commit 535a459 and from kit figures,
+and findings 28 to 32 from one more reading of revision 4 of the plan, which took
+them all in. ``make sqlaw`` now feeds the loop from the real feedback mirror and
+a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
+5 and 20 uA points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 28 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+   * - 27
+     - The headroom budget left the IB units no margin at ss_hot: with sa held,
+       the loop's gate reaches sa + Vgs(42 uA), 1.44 V, while a unit (pfet w=5
+       l=16 at 0.88 uA) loses 1 % of its current above 1.36 V at 1.71 V.
+     - breaks err_16m_20u, err_16m_5u, flat_24m_vs_4m, settle_20us and startup
+       at ss_hot
+     - Planned: a common-mode hold of sa and sb at their midpoint, each unit's
+       drain at or below 1.31 V (ss_hot) and 1.36 V (ss_cold). Not yet in the
+       design: a first cut met the line at DC but not in the converter (design
+       failure notes, midpoint hold).
+     - ``make sqlaw`` at ss_hot and ss_cold, the error rows at ss_hot.
+       SQLAW_FIGURES
+       CONVERTER_SSHOT
+   * - 28
+     - The hold carries X/2 at the signal frequency: each sink carries
+       2*IB + X^2/(16*IB) - X/2, 15 to 55 uA at 16 to 24 MHz, and the sink
+       carrying 55 uA sits at the lowest source.
+     - breaks the sink row, err_16m_20u and flat_24m_vs_4m at ss_hot
+     - A hold that senses by gates with gain at 24 MHz, and sinks sized for
+       55 uA at the lowest source. Not yet in the design.
+     - The first cut (a 5 uA pair on ga and gb into df with MIM halves from sa
+       and sb, w=48 sinks) held the midpoint at DC but let sb swing from 0.164
+       to 0.611 V at 16 MHz, ss_hot, and read -14.69 % there (converter runs on
+       its own branch, both drawn blocks extracted).
+   * - 29
+     - A larger loop W/L costs more law residue than the row allows (about 2.5
+       to 3.1 % for the W/L that would gain 0.12 to 0.17 V).
+     - breaks the law row and err_16m_20u_tt
+     - W/L left at 2.5, so no law is lost.
+     - ``make sqlaw`` (law at 5 to 20 uA at the four corners).
+   * - 30
+     - IB units with a lower saturation voltage cost sigma or tau, and a lower
+       sa alone starves the return.
+     - breaks settle_20us or err_16m_20u_mismatch, and the sink row
+     - Neither is used.
+     - Not applicable.
+   * - 31
+     - A cascode beside the exchange switch takes back the headroom (0.13 to
+       0.2 V on a unit drain).
+     - breaks the headroom row
+     - No cascode there. The 80 fF on each exchanged unit node stays until the
+       mirror's layout removes it. ``make sqlaw`` also shows that the pfet
+       exchange switch drops 55 to 70 mV at 14 uA at ss_hot, so the loop's gate
+       must stay near 1.24 V for a unit drain at 1.31 V.
+     - ``err_16m_20u_tt`` (listed).
+   * - 32
+     - The output's ripple: a current-mode second pole costs supply current, an
+       RC on the G copy's gate line cannot reach a 2 ns spike, and the window
+       of the ripple benches held the loop's tail.
+     - breaks ripple_4m and ripple_4m_chop1m_mismatch
+     - The 8 MHz line was found on the output cascode's gate (vcp), fed from the
+       bias line through the squarer's extraction, not on vf. The cascode's
+       gate is filtered through two long nfets and a MIM (about 0.5 us), gout
+       has 8 pF of MIM, and the ripple benches hold vf at a replica's level for
+       3 us. No supply current is added. The G copy's gate-line RC was not
+       built, because vf sits near 0.47 V where no pfet resistor conducts.
+     - ``ripple_4m`` and ``ripple_4m_chop1m_mismatch``.
+       RIPPLE_FIGURES
+
+The lesser point on the 2*I0 return holds: its output conductance moves it by
+0.8 to 1.2 % of X between the X peaks (``make sqlaw`` at ss_hot and ss_cold),
+against the 0.5 % sink row. It is taken with the loss at tt and stays listed.

@@ -352,3 +352,119 @@ In the whole sign-off run of commit c5aac38 the 6 ns step moved ripple_4m at
 ss_cold from 2.69 to 3.34 %, and the run read 161.8 CPU minutes against 153.4
 for the run before, because rms16 with unchanged decks took 15 % longer on this
 shared machine. Both steps were reverted.
+
+Revision 4
+==========
+
+The notes below come from the block benches and converter runs of revision 4, each
+named with its run. Converter figures are with the squarer and the feedback mirror
+extracted.
+
+The 8 MHz line around the filter
+--------------------------------
+
+``ripple_4m`` read 3.52 % at tt and 4.44 % at ss_hot, and the output averaged over
+20 ns still swung 2.4 % peak to peak, about three times what tau lets through. A
+split of the 4 MHz output at tt (the harmonics of 4 MHz fitted away from the first
+40 ns after each chop edge, the spike taken inside those 40 ns, the chop-rate
+residue as the means between edges) gave an 8 MHz line of 1.09 % amplitude, a
+spike of 2.64 % peak to peak and a residue of 0.04 % at a 2 MHz chop clock, and
+0.71 %, 4.17 % and 0.09 % at 1 MHz. With both drawn blocks on their schematics the
+line fell to 0.15 %.
+
+The line does not come through vf, which carries 0.17 mV of it, about 0.11 % of
+iout at the units' gm/Id. With the mirror extracted and the squarer on its
+schematic the ripple read 1.66 %, and with the squarer extracted and the mirror on
+its schematic 3.51 %. The squarer's extraction couples the line onto the bias line
+vbn (0.57 mV), the bias block's vcp copy turns it into 1.1 to 1.5 mV on the high
+impedance vcp, the output cascode's source gout follows its gate, and the MIM on
+gout turns that swing into output current. With the cascode's gate on a clean
+level the same run read 1.17 %. A larger MIM on gout alone would have made the
+line worse.
+
+The cascode's gate now goes through two long nfets (w=0.5 l=20, 160 to 310 kohm
+each over the corners) and a 25 x 25 um MIM, about 0.5 us, and the MIM on gout is
+8 pF against the spike. The filter's nfets take en as their gate and the filtered
+node is pulled to ground in power-down. With their gates at vdd the node started
+from 1.26 V after enable, where the nfets barely conduct, and gout took about 4 us
+to come down. ``ripple4`` at tt then read 0.44 % (8 MHz line 0.10 %, spike 0.21 %,
+residue 0.01 %), and the 1 MHz bench 0.61 %. No supply current was added
+(``idd_on`` 232.59 uA at tt).
+
+The coupling of gout to the exchanged unit nodes in the mirror's extraction is
+0.17 fF. Removing it from a copy moved the ripple from 0.435 to 0.428 %, so the
+mirror's layout was left as it is. An RC on the G copy's own gate line was not
+built. vf sits near 0.46 to 0.49 V, where a pfet resistor does not conduct
+(760 Mohm for a pfet w=0.42 l=20 with its gate at ground), and an nfet resistor
+needs a vss body inside the mirror, which has no vss port. At ss_hot vf itself
+still carries 0.95 mV at 4 MHz and 0.48 mV at 8 MHz, which is what is left of the
+ripple there (1.28 %).
+
+Loop tail in the ripple window
+------------------------------
+
+The ripple benches read the last 3 us of a 23 us run, which at ss_hot still held
+about 1.1 % of the loop's own settling. They now hold vf at the level of a bench
+replica of F (one unit at Irms/16 from the measured vdd) through an nfet switch
+for the first 3 us. A hold of 1 us released vf before the input and the squarer
+had settled, and the loop dipped to 12.97 uA against 13.51 uA and then needed
+until 16 us. With 3 us the window of a 17 us run moves by 0.06 % at tt and 0.16 %
+at ss_hot, and ``ripple4`` takes 103 s of CPU time at tt against 127 s.
+
+IB units out of saturation at ss_hot
+------------------------------------
+
+``make sqlaw`` now feeds ga, gb and os from the real feedback mirror (vf held on
+a bench copy of F at IB/16) and puts a copy of the input block's 2*I0 return on
+sb, so it prints the headroom at the X peaks. At ss_hot the 20 uA positive peak
+puts the highest loop gate at 1.435 V and the lowest unit drain at 1.464 V, and
+that unit gives 5.2 % less than its saturated copy. At ss_cold it sits at
+1.363 V against the 1.36 V line and gives 0.28 % less (highest gate 1.303 V). The pfet exchange switch drops 55 to 70 mV at 14 uA at
+ss_hot, not about 30 mV, so the loop's gate must stay near 1.24 V there for a unit
+drain at 1.31 V.
+
+Midpoint hold, first cut (not kept)
+-----------------------------------
+
+A hold of the midpoint of sa and sb was built and drawn in place of the follower
+on sa. A differential pair senses ga and gb by their gates (two nfet_01v8 w=0.42
+l=2 on the diode side of a pfet mirror, 5 uA tail) against a reference on two lvt
+w=2 l=1 on the output side, which drives df. Two 12 x 12 um MIM halves from sa and
+from sb carry the midpoint to df at speed, and no current enters sa or sb. The
+reference is an nfet_01v8 diode (w=0.84 l=1) at 5 uA. The step between the pair's
+nfet_01v8 inputs and its lvt devices rises with temperature while the diode
+falls, and the held mean of ga and gb came out at 1.136 V (ss_hot), 1.135 V
+(ss_cold), 1.087 V (tt) and 1.038 V (ff_hot). The sinks became w=48 l=1 with w=30
+cascodes. The follower, its replica, the poly resistor and the follower's return
+on sb (15 uA) went, and the hold took 10 uA.
+
+On ``make sqlaw`` (schematic) the line was met: highest gate 1.216 V and lowest
+unit drain 1.271 V at ss_hot, 1.193 V and 1.302 V at ss_cold, with every unit
+within 0.22 % of saturation and the sinks within 0.38 % of X (0.76 % at ff_hot,
+where the cascodes sit at 0.08 V). The drawn block passed DRC and LVS, ``sq_law``
+read 2.07 to 7.47 % on the extraction and ``squarer_step`` 6.83 % at ss_hot.
+
+The converter did not follow. ``rms16`` read -14.69 % at ss_hot (-15.8 % before)
+and -7.93 % at tt (-4.26 % before), and ``rms16_5u`` -25.6 % at ss_hot. Node
+probes of the ss_hot run showed ga and gb at 1.315 and 1.335 V and sb from 0.164
+to 0.611 V at the 16 MHz peaks, against 1.216 and 0.307 V at DC, so the hold does
+not keep the midpoint at the signal frequency. Each sink must carry X/2 at 16 to
+24 MHz, and with a 5 uA pair on 0.55 pF of sink gates the midpoint reaches df
+mainly through the MIM halves. At tt the schematic read -4.08 % (-4.07 % with the
+old w=10 cascodes), so 3.9 points came from the drawn block, which had grown to
+63,600 um². Its extraction put 21 fF between the ga and gb trunks and 15 fF from
+df to each of sa and sb. Reordering the trunks to ga, os, gb gained 0.3 points.
+``make sqedge`` at ss_hot also missed with this cut (-1.13 % at the 5 uA peak,
+-2.76 % at the 20 uA peak). The squarer was left as it was, and the hold needs
+gain at the signal frequency (a faster stage into the sink gates, or X fed as
++X/2 and -X/2 on sa and sb) and a layout that keeps ga and gb apart.
+
+2*I0 return at sb
+-----------------
+
+The same ``make sqlaw`` runs show the input block's 2*I0 return (four nfet w=24
+l=3 at 15.6 uA) moving by 0.45 to 0.97 % of its 62 uA between the X peaks, 0.8 to
+1.2 % of X, in both the old squarer and the midpoint hold, against the 0.5 % sink
+row. Its output conductance is about 5 uS, so 0.16 V of sb swing moves it by
+0.8 uA. It costs about 2 points of the law at the 20 uA point and is not cascoded
+yet.
