@@ -106,6 +106,11 @@ through its three units on every fourth chop_clk edge. A servo holds os at the
 mean gate level of the loop, and a replica on a poly resistor holds sa near
 0.45 V.
 
+The G copy works into a pfet output cascode. Its gate line vcp comes from the
+bias block, which also carries some of the squarer's 8 MHz line, so the cascode
+takes vcp through two long nfets and a MIM (about 0.5 us). 8 pF of MIM on the
+cascode's source gout hold it through each pair exchange of the mirror.
+
 When en is low, vf is pulled to vdd, every mirror line goes to its off rail, the
 squarer's isq and sink gates are clamped, and an nfet returns the oscillator's
 signal at the pin to ground. After enable a floor detector pulls vf down with
@@ -141,8 +146,9 @@ Blocks
      - F and its 80 copies (pfet w=5 l=16) on a common-centroid grid, F's
        cascode, eight exchange switches (drawn)
    * - kowtr_output
-     - output cascode with a MIM on its source, power-down pull-up, floor
-       detector and 15 uA preset sink
+     - output cascode with 8 pF of MIM on its source and its gate filtered
+       through two long nfets and a MIM (about 0.5 us), power-down pull-up,
+       floor detector and 15 uA preset sink
    * - kowtr_dac
      - 5 uA units (b0 one, b1 two) on both sides with steering switches
 
@@ -344,13 +350,20 @@ mirror extracted.
 Known limits
 ------------
 
-- At ss_hot the loop gates reach the 1.40 V ceiling of the IB units, and the
-  error rows read -15.8 % (16 MHz, 20 uA) and -28.3 % (24 against 4 MHz) there.
+- At ss_hot and 1.71 V the IB units leave saturation at the 20 uA X peaks. The
+  squarer holds sa, so the loop's highest gate reaches 1.435 V and the lowest
+  unit drain 1.464 V against the 1.31 V at which a unit keeps its current within
+  1 % (``make sqlaw``). The error rows read about -16 % (16 MHz, 20 uA) and
+  -29 % (24 against 4 MHz) there. A hold of the midpoint of sa and sb is the
+  fix, and it is not in the design yet.
+- The input's 2*I0 return at sb is not cascoded and moves by 0.8 to 1.2 % of X
+  between the X peaks.
 - At tt the 16 MHz error is -4.3 %. About 1 point of it is the 80 fF on each
   chopped unit node of the feedback mirror, which the pair exchange moves
   between ga, gb and os.
-- The 4 MHz ripple is 2.7 to 4.4 % against 2 %, from the 8 MHz line through the
-  filter and a spike on iout at each chop edge.
+- At ss_hot the 4 MHz ripple is largest, because vf itself still carries the
+  4 and 8 MHz lines there. The G copy has no filter of its own on its gate line,
+  since vf sits near 0.47 V, where no pfet resistor conducts.
 - The servo on the mean of X is not built. The mean of X is 0.31 to 0.67 uA
   over the corners, and the state offsets are 0.83 uA sigma against 0.7 uA.
 - The 1:8 isq copy inside the squarer is neither chopped nor sized for
@@ -363,8 +376,8 @@ Known limits
   for the chopped dynamics of the loop (the chop edges and the pair exchange's
   charge on the mirror's unit nodes), which the block runs at their operating
   point do not show. At ss_hot the converter itself is far off.
-- Until err_16m_20u_tt is met, the G-copy fault is caught by the fitted output
-  ratio alone.
+- Until err_16m_20u_tt is met, the G-copy fault is caught by the output ratio
+  alone, which the bench ``gratio`` reads from the model bench's block runs.
 - The benches need a 3 ns step. At 4 ns with ngspice's default truncation-error
   tolerance the rotation divider gains a second token at tt and rms16 reads
   +25.6 %, while at 4 ns with trtol 1 it reads -4.25 %.

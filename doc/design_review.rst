@@ -283,7 +283,10 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        design: a first cut met the line at DC but not in the converter (design
        failure notes, midpoint hold).
      - ``make sqlaw`` at ss_hot and ss_cold, the error rows at ss_hot.
-       SQLAW_FIGURES
+       ``make sqlaw`` with the squarer as drawn (schematic): at the 20 uA positive
+       peak the highest gate is 1.435 V and the lowest unit drain 1.464 V at
+       ss_hot (that unit 5.2 % below saturation), and 1.303 V and 1.363 V at
+       ss_cold (0.28 % below), so the line is missed at both corners.
        CONVERTER_SSHOT
    * - 28
      - The hold carries X/2 at the signal frequency: each sink carries

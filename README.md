@@ -62,7 +62,8 @@ every other leaf from its schematic with estimated wire loads.
 
 Both drawn blocks pass Magic and KLayout DRC and netgen LVS. The four planted
 faults are caught: the offset branch at os sized for one IB in the feedback
-mirror, the G copy one unit short (which moves the model's fitted output ratio),
+mirror, the G copy one unit short (which moves the output ratio that the bench
+`gratio` reads from the model bench's block runs),
 a dummy gate on vf in the mirror's layout and an early flag in the sequencer.
 The model reads above the converter at every corner, because it has no term for
 the loop's chopped dynamics. `signoff/pending` lists every unmet row and open
@@ -97,6 +98,10 @@ which CI calls:
 Any other bench runs the same way (`make flat CORNER=ss_hot`). The block benches
 in `benches/blocks/` run one leaf at one corner outside CI, with a fixed-seed
 mismatch sample on request (`make sqlaw CORNER=ss_cold`, `make inblock SEED=3`).
+`make sqlaw` feeds the squarer from the real feedback mirror and a copy of the
+input's 2*I0 return and prints, besides the law, the headroom at the X peaks of
+the 5 and 20 uA points (loop gates, sources, each IB unit's drain-source voltage
+and current, the sinks and the return).
 `make layout` draws the two layouts into `build/layout/` and `make layout-png`
 renders their pictures. `make model CORNER=ss_cold` runs the model bench at one
 corner, `make seq-flow` takes the sequencer through the stock OpenROAD flow into
