@@ -14,13 +14,13 @@ from rmserr import MICRO, MeasureError, load, primitive
 PLOTS = [
     ("settle", "settle.txt", "i(vmo)", "Output after enable, 20 uA peak at 16 MHz"),
     ("startup", "startup.txt", "i(vmo)", "Output, 20 uA peak at 16 MHz from 20.2 us"),
-    ("step", "step.txt", "i(vmo)", "Output, input step from 10 to 20 uA peak at 20.3 us"),
+    ("step", "step.txt", "i(vmo)", "Output, input step from 10 to 20 uA peak at 16.3 us"),
     ("testmode", "testmode.txt", "i(vmo)", "Test mode, 5 uA then 10 uA code"),
     ("ripple4", "ripple4.txt", "i(vmo)", "Output ripple, 20 uA peak at 4 MHz, last 3 us"),
 ]
 
-# smoothing width and first time shown, s
-WINDOWS = {"testmode": (3e-6, 0.0), "ripple4": (250e-9, 20e-6)}
+# smoothing width and first time shown, s; a negative time counts back from the run's end
+WINDOWS = {"testmode": (3e-6, 0.0), "ripple4": (250e-9, -3e-6)}
 
 
 def smooth(time, values, width):
@@ -50,10 +50,15 @@ def main():
         values = columns[column]
         width, start = WINDOWS.get(bench, (1.5e-6, 0.0))
         grid, mean = smooth(time, values, width)
+        if start < 0:
+            start += time[-1]
         shown = time >= start
         time, values = time[shown], values[shown]
         kept = grid >= start
         grid, mean = grid[kept], mean[kept]
+        if time.size < 2 or grid.size < 2:
+            print(f"plots: {path} has nothing from {start * MICRO:g} us on to plot", file=sys.stderr)
+            return 1
 
         figure, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
         axis.plot(time * MICRO, values * MICRO, color="0.75", linewidth=0.4, label="iout")

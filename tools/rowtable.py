@@ -12,6 +12,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # where each bench's figure comes from
 SOURCES = {
     "model": "model and converter",
+    "gratio": "block runs, mirror extracted",
     "seq": "RTL in Icarus",
     "flow": "routed sequencer",
     "fbratio": "extracted block",
