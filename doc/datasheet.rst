@@ -237,7 +237,7 @@ The bench then runs the model in Icarus and the converter in ngspice on the same
 16 MHz, 20 uA peak sine, and prints the model's agreement with the transistors
 (row model_agreement) and the fitted parameters.
 
-The sign-off run of commit 662db6e gave the figures below (model against the
+The sign-off run of commit 9b5b501 gave the figures below (model against the
 converter with the squarer and the feedback mirror extracted).
 
 .. list-table::
@@ -256,15 +256,15 @@ converter with the squarer and the feedback mirror extracted).
      - 15.97
      - 7.19 us
    * - ss_cold
-     - -1.26 %
+     - -1.24 %
      - -3.24 %
-     - +2.00 %
-     - 15.96
+     - +2.02 %
+     - 15.97
      - 6.65 us
    * - ss_hot
      - -2.85 %
-     - -15.75 %
-     - +15.26 %
+     - -15.77 %
+     - +15.28 %
      - 16.00
      - 7.90 us
    * - ff_hot
@@ -274,7 +274,7 @@ converter with the squarer and the feedback mirror extracted).
      - 16.00
      - 7.60 us
 
-The agreement row is met only at ss_cold. The model has no term for the
+The agreement row is met at no corner (ss_cold misses by 0.02 points). The model has no term for the
 loop's chopped dynamics, which cost the converter about 2.5 points at tt, and at
 ss_hot the converter's own error comes from the loop-gate ceiling listed
 under known limits. The row stands in ``signoff/pending`` with its attempts.
@@ -326,7 +326,7 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd
      - 0.155 ns
      - 0 or more
 
-These are the flow's own figures from the sign-off run of commit 662db6e (routed
+These are the flow's own figures from the sign-off run of commit 9b5b501 (routed
 layout with its extracted parasitics, read by OpenSTA one corner at a time). The
 testbench around the model read no failure and no unknown output.
 

@@ -29,7 +29,7 @@ and every converter bench simulates both from their extraction.
 
 ## Results
 
-Figures come from one whole `signoff run`, the CI run of commit 662db6e. The
+Figures come from one whole `signoff run`, the CI run of commit 9b5b501. The
 squarer and the feedback mirror are simulated from their extracted layouts, and
 every other leaf from its schematic with estimated wire loads.
 
@@ -37,25 +37,25 @@ every other leaf from its schematic with estimated wire loads.
 |---|---|---|---|---|---|---|
 | err_16m_20u_tt | -4.26 % | | | | within 2 % at tt | unmet |
 | err_16m_20u | -4.26 % | -3.24 % | -15.8 % | -5.99 % | within 4 % | unmet |
-| err_16m_20u_mismatch | -6.93 to -2.06 % (10 samples) | | | | within 4 % | unmet |
-| err_16m_5u | -5.47 % | -6.57 % | -15.8 % | -2.47 % | within 6 % | unmet |
-| flat_24m_vs_4m | -4.01 % | -3.58 % | -28.3 % | -4.89 % | within 5 % | unmet |
-| ripple_4m | 3.52 % | 2.69 % | 4.44 % | 3.88 % | below 2 % | unmet |
-| settle_20us | -0.72 % | -0.52 % | -2.66 % | -0.90 % | within 2 % | unmet |
-| startup | -0.70 % | -0.44 % | -3.62 % | -0.92 % | within 2 % | unmet |
+| err_16m_20u_mismatch | -6.92 to -2.04 % (10 samples) | | | | within 4 % | unmet |
+| err_16m_5u | -5.47 % | -6.57 % | -15.8 % | -2.48 % | within 6 % | unmet |
+| flat_24m_vs_4m | -4.00 % | -3.58 % | -28.8 % | -4.91 % | within 5 % | unmet |
+| ripple_4m | 0.43 % | 0.43 % | 1.28 % | 0.45 % | below 2 % | met |
+| settle_20us | -0.75 % | -0.53 % | -2.72 % | -0.93 % | within 2 % | unmet |
+| startup | -0.71 % | -0.44 % | -3.66 % | -0.90 % | within 2 % | unmet |
 | loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
 | squarer_step | 7.81 % | 6.47 % | 5.27 % | 9.09 % | below 10 % | met |
-| test_ratio | 1.993 | 1.996 | 1.980 | 1.978 | 2.00 within 4 % | met |
-| test_ratio_mismatch | 1.937 to 2.033 (6 samples) | | | | 2.00 within 4 % | met |
+| test_ratio | 1.994 | 1.996 | 1.981 | 1.979 | 2.00 within 4 % | met |
+| test_ratio_mismatch | 1.966 to 2.032 (6 samples) | | | | 2.00 within 4 % | met |
 | idd_on | 232.6 uA | | | | below 250 uA at tt | met |
-| idd_off_85c | 2.1 nA | 1.4 nA | 1.4 nA | 4.2 nA | below 1 uA at 85 C | met |
-| model_agreement (model against extracted converter) | +2.60 % | +2.00 % | +15.3 % | +3.33 % | within 2 % | unmet |
+| idd_off_85c | 2.2 nA | 1.4 nA | 1.4 nA | 4.3 nA | below 1 uA at 85 C | met |
+| model_agreement (model against extracted converter) | +2.60 % | +2.02 % | +15.3 % | +3.33 % | within 2 % | unmet |
 | seq_bench, seq_reset (RTL in Icarus, around the model) | 0 failures, 0 unknown outputs | | | | 0 | met |
 | seq_drc, seq_antenna (routed sequencer) | 0, 0 | | | | 0 | met |
 | seq_setup, seq_hold (routed, slow and fast Liberty, 5 % derate) | slow 147.9 and 0.375 ns, fast 149.1 and 0.155 ns | | | | 0 or more | met |
-| model_output_ratio (project, fitted G) | 15.97 | 15.96 | 16.00 | 16.00 | 16 within 2 % | met |
-| err_16m_5u_mismatch (project) | -6.74 to -4.31 % (3 samples) | | | | within 6 % | unmet |
-| ripple_4m_chop1m_mismatch (project) | 6.68 to 7.10 % (3 samples) | | | | below 2 % | unmet |
+| model_output_ratio (project, block runs of the model bench) | 15.97 | | | | 16 within 2 % | met |
+| err_16m_5u_mismatch (project) | -6.74 to -4.29 % (3 samples) | | | | within 6 % | unmet |
+| ripple_4m_chop1m_mismatch (project) | 1.34 to 1.48 % (3 samples) | | | | below 2 % | met |
 | crest3_tt (stretch) | -48.7 % | | | | within 5 % | printed |
 | kowtr_squarer sq_law (extracted, own configuration) | 5.23 % | 7.36 % | 1.98 % | 2.35 % | -0.1 to 9.4 % | met |
 | kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.007 | 15.996 | 15.978 | 16.011 | 16 within 1 % | met |
@@ -128,13 +128,14 @@ time, numpy, pytest), and `make test` installs numpy and pytest itself where the
 are missing. The records and the datasheet's plots also need matplotlib, which
 their make targets install.
 
-The whole sign-off run of commit 662db6e took 153.4 CPU minutes (22.6 minutes on 8
+The whole sign-off run of commit 9b5b501 took 161.3 CPU minutes (24.7 minutes on 8
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
-machine, and is listed in `signoff/pending` as ci_time. The run before the model
-bench and the flow were added read 124.8 to 155.1 CPU minutes for the same
-content on this shared machine, and in the next run rms16 took 15 % longer with unchanged decks. `.ci/run` prints the figure of every run. The
+machine, and is listed in `signoff/pending` as ci_time. That run shared the
+machine with two other ngspice runs, and on this shared machine one deck has taken
+up to 15 % longer from one run to the next. `.ci/run` prints the figure of every run. The
 converter benches use KLU, a 3 ns step and windows no longer than their rows
-need, and test mode a 10 ns step.
+need, the ripple benches start with vf held at a replica's level and stop at 17
+and 20 us, and test mode runs at a 10 ns step.
 
 ## Layout of the repository
 
