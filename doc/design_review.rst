@@ -287,7 +287,10 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        peak the highest gate is 1.435 V and the lowest unit drain 1.464 V at
        ss_hot (that unit 5.2 % below saturation), and 1.303 V and 1.363 V at
        ss_cold (0.28 % below), so the line is missed at both corners.
-       CONVERTER_SSHOT
+       In the sign-off run of commit 9b5b501 ``err_16m_20u`` reads -15.8 %,
+       ``err_16m_5u`` -15.8 %, ``flat_24m_vs_4m`` -28.8 %, ``settle_20us``
+       -2.72 % and ``startup`` -3.66 % at ss_hot (unmet, listed with
+       midpoint_hold).
    * - 28
      - The hold carries X/2 at the signal frequency: each sink carries
        2*IB + X^2/(16*IB) - X/2, 15 to 55 uA at 16 to 24 MHz, and the sink
@@ -332,7 +335,12 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        3 us. No supply current is added. The G copy's gate-line RC was not
        built, because vf sits near 0.47 V where no pfet resistor conducts.
      - ``ripple_4m`` and ``ripple_4m_chop1m_mismatch``.
-       RIPPLE_FIGURES
+       In the sign-off run of commit 9b5b501 ``ripple_4m`` reads 0.43 % (tt),
+       0.43 % (ss_cold), 1.28 % (ss_hot) and 0.45 % (ff_hot), and
+       ``ripple_4m_chop1m_mismatch`` 1.34 to 1.48 % over three samples (met).
+       The same bench at a 1 MHz chop clock without mismatch reads 0.61 % (tt),
+       0.61 % (ss_cold), 1.86 % (ss_hot) and 0.67 % (ff_hot), single runs
+       outside sign-off.
 
 The lesser point on the 2*I0 return holds: its output conductance moves it by
 0.8 to 1.2 % of X between the X peaks (``make sqlaw`` at ss_hot and ss_cold),
