@@ -459,6 +459,39 @@ df to each of sa and sb. Reordering the trunks to ga, os, gb gained 0.3 points.
 gain at the signal frequency (a faster stage into the sink gates, or X fed as
 +X/2 and -X/2 on sa and sb) and a layout that keeps ga and gb apart.
 
+Midpoint hold, second cut (schematic only)
+------------------------------------------
+
+The first cut was taken further on the schematic, with ``rms16`` at ss_hot as
+the measure (first cut on the schematic: -7.16 % at ss_hot, -4.08 % at tt).
+
+- A follower between the pair and df. The pair's output moves to a node hf, an
+  lvt follower (w=4 l=0.35) on hf drives df with a 10 uA pull-down of two NU,
+  and the MIM halves move from df to hf, so the midpoint reaches df through the
+  follower instead of being divided by 0.55 pF of sink gate: -5.95 %. Node saves
+  showed the midpoint moving 59 mV at 16 MHz, hf following it and df following
+  hf with a gain of 0.8, so the pair (about 44 uS into 0.58 pF) added little.
+- Narrower sinks (w=24 l=0.5, a quarter of the gate area): -6.70 % alone and
+  -6.36 % with the follower, because the short sinks' output conductance costs
+  more than their gate charge saves.
+- The follower with the MIM halves at 8 x 8, 6 x 6 and 4 x 4 um: -4.35, -4.19 and
+  -7.33 %. With smaller halves the pair works into less capacitance and gains at
+  16 MHz, and below 6 x 6 the common-mode loop loses its margin. The pair doubled
+  at 6 x 6 made the hold unstable (-64.4 %), so the 6 x 6 cut has less than a
+  factor of 2 in hand.
+- X fed as +X/2 on sb and -X/2 on sa by ideal sources in a bench copy (a test of
+  the principle, not a design): -5.33 %, worse than X on sb alone. The common
+  mode no longer limits ss_hot once the follower is in, so the fold was not
+  pursued.
+
+The follower with 6 x 6 um halves reads -4.19 % (ss_hot), -2.25 % (tt), -1.42 %
+(ss_cold) and -3.50 % (ff_hot) on ``rms16``, +0.48 % on ``rms16_5u`` at ss_hot,
+3.90 % on ``sqstep`` at ss_hot and 239.9 uA on ``supply`` at tt, all on the
+schematic. ``make sqlaw`` at ss_hot puts the highest gate at 1.229 V and the
+lowest unit drain at 1.281 V, with the sinks within 0.33 % of X. It adds about
+12.8 uA at tt against the first cut on the schematic. It is not drawn and was
+not run extracted or in a sign-off run, so the squarer as drawn stays.
+
 2*I0 return at sb
 -----------------
 
