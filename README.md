@@ -142,7 +142,7 @@ and 20 us, and test mode runs at a 10 ns step.
 | Path | Contents |
 |---|---|
 | `ip/` | leaf subcircuits and the top level `kowtr.spice` |
-| `benches/` | ngspice decks, one a bench, and the shared fixture |
+| `benches/` | ngspice decks, one a bench, the shared fixture, the ripple benches' loop start and the squarer harnesses |
 | `benches/blocks/` | block benches, one leaf at one corner, outside CI |
 | `layout/` | klayout.db drawing scripts and their shared device module |
 | `rtl/` | sequencer and its testbench |
