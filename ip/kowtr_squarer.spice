@@ -89,19 +89,47 @@ xbs_os2 bg_os2 vdd bm_os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xbz_os2 bm_os2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SOURCE SINKS
-* The follower xff holds sa and sets the common gate df of the two sinks, so the
-* sink on sb forces I4 - I3 = X. The sinks trade places on the chop phases through
-* their cascodes, which make before they break, so sa and sb always keep a sink.
-xk1 dk1 df vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, for a low saturation voltage at 60 uA
-xk2 dk2 df vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xc1a sa cg1 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc2b sb cg1 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc1b sb cg2 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc2a sa cg2 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xff df vff sa vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xffb df vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, one PU
-xcfd sa df sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ carries sa to the sink gates at speed, the follower alone rings when I3 is small
-xfsb sb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ returns the follower current on sb
+* The hold sets the common gate df of the two sinks so that the mean of ga and gb,
+* and with it the midpoint of sa and sb, stays at vref. The sink on sb then forces
+* I4 - I3 = X. The sinks trade places on the chop phases through their cascodes,
+* which make before they break, so sa and sb always keep a sink.
+xk1 dk1 df vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so that 55 uA leaves the sink and its cascode saturated with sa near 0.3 V
+xk2 dk2 df vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xc1a sa cg1 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xc2b sb cg1 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xc1b sb cg2 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xc2a sa cg2 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* midpoint hold
+* The pair senses ga and gb by their gates, so it adds no current to sa or sb. The
+* wide lvt devices on vref need about 0.3 V less gate than the nfet_01v8 pair at ga
+* and gb, so the mean of ga and gb is held that step above vref. The step rises with
+* temperature while the diode below falls, and the held level moves by 1 mV between
+* ss_cold and ss_hot. The capacitors carry the midpoint of sa and sb to hf at speed,
+* and the follower passes hf on to the sink gates. The sinks need about 50 mV on df at
+* the signal frequency to carry X/2, which the pair alone cannot give into 0.55 pF.
+* df falls only as fast as the pull-down lets it: 10 uA read -21.1 % and 20 uA -15.7 %
+* on rms16 at ss_hot, extracted in the first floorplan.
+xht ht vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, one NU
+xhga hd ga ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to keep capacitance off ga and gb
+xhgb hd gb ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhr1 hf vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide lvt, for the step over vref
+xhr2 hf vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhl1 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhl2 hf hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcfa sa hf sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 12 x 12 and 4 x 4 both hold worse at 16 MHz, 10 x 10 costs 2 points at tt
+xcfb sb hf sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xhf vdd hf df vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhfb1 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA in four NU, for the fall of df at 32 MHz
+xhfb2 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhfb3 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhfb4 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold reference
+* An nfet_01v8 diode just below its zero-temperature-coefficient density.
+xvb vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, one PU
+xvd vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode gates
 xg1p vcas ph2b cg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,15 +137,8 @@ xg1n cg1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xg2p vcas ph1b cg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2n cg2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcbp vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbd vcas vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Vgs of a cascode plus the sink margin
+xcbd vcas vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Vgs of a cascode plus the sink margin
 xcbc vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ absorbs the cascode gate charge at each edge
-
-* sa level
-* A replica of the follower stands on a poly resistor, so sa follows the resistor
-* and not the lvt threshold.
-xfr1 vff vff vr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfrb vff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrr vr vss vss sky130_fd_pr__res_high_po w=0.35 l=37
 
 * ISQ OUTPUT
 * mq sources isq into os and xmq9 sends isq/8 to iq. The lvt follower and cc
@@ -154,4 +175,6 @@ xsn2 gq sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * POWER-DOWN
 xpdq gq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its leakage lands on the servo node
 xpdk df enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhfoff hf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhoff hd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kowtr_squarer

@@ -1,7 +1,7 @@
 import sys
 
 from sky130_draw import (TAP, TAP_GAP, TRUNK_PITCH, Array, Drawing, Rows, cap_mim_m3_1, draw_trunks, guard_ring,
-                         res_high_po_0p35, tie_ring, trunk_columns)
+                         tie_ring, trunk_columns)
 
 # DEVICES
 # name: (kind, drain, gate, source, body, W, L), as in the schematic
@@ -18,23 +18,33 @@ DEVICES = {
     "s4g": ("nlvt", "dl4", "bg_ga2", "ga", "vss", 1.0, 0.35),
     "s1o": ("nlvt", "dl1", "bg_os2", "os", "vss", 1.0, 0.35),
     "s2o": ("nlvt", "dl2", "bg_os2", "os", "vss", 1.0, 0.35),
-    "k1": ("n", "dk1", "df", "vss", "vss", 16.0, 1.0),
-    "k2": ("n", "dk2", "df", "vss", "vss", 16.0, 1.0),
-    "c1a": ("nlvt", "sa", "cg1", "dk1", "vss", 10.0, 0.35),
-    "c2b": ("nlvt", "sb", "cg1", "dk2", "vss", 10.0, 0.35),
-    "c1b": ("nlvt", "sb", "cg2", "dk1", "vss", 10.0, 0.35),
-    "c2a": ("nlvt", "sa", "cg2", "dk2", "vss", 10.0, 0.35),
-    "ff": ("nlvt", "df", "vff", "sa", "vss", 0.84, 0.5),
-    "ffb": ("p", "df", "vbp", "vdd", "vdd", 4.0, 2.0),
-    "fsb": ("p", "sb", "vbp", "vdd", "vdd", 4.0, 2.0),
+    "k1": ("n", "dk1", "df", "vss", "vss", 48.0, 1.0),
+    "k2": ("n", "dk2", "df", "vss", "vss", 48.0, 1.0),
+    "c1a": ("nlvt", "sa", "cg1", "dk1", "vss", 30.0, 0.35),
+    "c2b": ("nlvt", "sb", "cg1", "dk2", "vss", 30.0, 0.35),
+    "c1b": ("nlvt", "sb", "cg2", "dk1", "vss", 30.0, 0.35),
+    "c2a": ("nlvt", "sa", "cg2", "dk2", "vss", 30.0, 0.35),
+    "ht": ("n", "ht", "vbn", "vss", "vss", 2.0, 2.0),
+    "hga": ("n", "hd", "ga", "ht", "vss", 0.42, 2.0),
+    "hgb": ("n", "hd", "gb", "ht", "vss", 0.42, 2.0),
+    "hr1": ("nlvt", "hf", "vref", "ht", "vss", 2.0, 1.0),
+    "hr2": ("nlvt", "hf", "vref", "ht", "vss", 2.0, 1.0),
+    "hl1": ("p", "hd", "hd", "vdd", "vdd", 2.0, 1.0),
+    "hl2": ("p", "hf", "hd", "vdd", "vdd", 2.0, 1.0),
+    "hf": ("nlvt", "vdd", "hf", "df", "vss", 4.0, 0.35),
+    "hfb1": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
+    "hfb2": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
+    "hfb3": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
+    "hfb4": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
+    "vb": ("p", "vref", "vbp", "vdd", "vdd", 4.0, 2.0),
+    "vd": ("n", "vref", "vref", "vss", "vss", 0.84, 1.0),
+    "voff": ("n", "vref", "enb", "vss", "vss", 0.42, 0.5),
     "g1p": ("nlvt", "vcas", "ph2b", "cg1", "vss", 1.0, 0.35),
     "g1n": ("n", "cg1", "ph2", "vss", "vss", 0.42, 0.15),
     "g2p": ("nlvt", "vcas", "ph1b", "cg2", "vss", 1.0, 0.35),
     "g2n": ("n", "cg2", "ph1", "vss", "vss", 0.42, 0.15),
     "cbp": ("p", "vcas", "vbp", "vdd", "vdd", 4.0, 2.0),
-    "cbd": ("nlvt", "vcas", "vcas", "vss", "vss", 0.42, 2.0),
-    "fr1": ("nlvt", "vff", "vff", "vr", "vss", 0.42, 2.0),
-    "frb": ("p", "vff", "vbp", "vdd", "vdd", 4.0, 2.0),
+    "cbd": ("nlvt", "vcas", "vcas", "vss", "vss", 0.84, 2.0),
     "mq9": ("p", "iq", "gq", "vdd", "vdd", 2.0, 2.0),
     "lf": ("nlvt", "vdd", "os", "lf", "vss", 2.0, 0.35),
     "lfb": ("n", "lf", "vbn", "vss", "vss", 2.0, 2.0),
@@ -51,6 +61,8 @@ DEVICES = {
     "sn2": ("n", "gq", "sn", "vss", "vss", 1.0, 2.0),
     "pdq": ("p", "gq", "en", "vdd", "vdd", 0.42, 0.5),
     "pdk": ("n", "df", "enb", "vss", "vss", 0.42, 0.15),
+    "hfoff": ("n", "hf", "enb", "vss", "vss", 0.42, 0.15),
+    "hoff": ("p", "hd", "en", "vdd", "vdd", 0.42, 0.5),
 }
 for unit in range(1, 9):
     DEVICES[f"mq{unit}"] = ("p", "os", "gq", "vdd", "vdd", 2.0, 2.0)
@@ -77,12 +89,10 @@ for boot in BOOTS:
         DEVICES[f"{role}_{boot}"] = tuple(fields)
 
 # name: (top plate, bottom plate, W, L)
-CAPS = {"cfd": ("sa", "df", 10, 10), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 30, 30),
+CAPS = {"cfa": ("sa", "hf", 6, 6), "cfb": ("sb", "hf", 6, 6), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 30, 30),
         "cos": ("os", "vss", 14, 14)}
 for boot in BOOTS:
     CAPS[f"bc_{boot}"] = (f"bt_{boot}", f"bb_{boot}", 9, 9)
-
-RESISTOR = ("vr", "vss", 37.0)  # high-resistance poly, 0.35 um wide
 
 # PLACEMENT
 # Matched groups as arrays with dummies, everything else in rows. Each bootstrap is a cell of
@@ -91,21 +101,26 @@ RESISTOR = ("vr", "vss", 37.0)  # high-resistance poly, 0.35 um wide
 # mirror, ga above the loop and gb below it, and their trunks come first.
 # The servo stands under the mirror, apart from its ga and gb pair under the loop, so that
 # gq and its inner nets stay short and the drain trunks dl1 to dl4 do not grow.
+# The midpoint hold and its reference follow the loop, so that the trunk of ga ends at the
+# hold's pair and the hold node hf stays short; every femtofarad on ga and gb steals from the
+# IB diodes at the signal frequency. The tall sink and cascode arrays close the block, under
+# the gb cells, where only sa, sb, df and the cascode gates reach them.
 LOOP = [["ml1", "ml4"], ["ml3", "ml2"]]
 SINKS = [["k1", "k2"]]
 CASCODES = [["c1a", "c2b"], ["c2a", "c1b"]]
 MIRROR = [["mq1", "mq2", "mq3"], ["mq4", "mq9", "mq5"], ["mq6", "mq7", "mq8"]]
-PFETS = [["ffb", "fsb", "cbp", "frb"]]
-NMISC = [["g1n", "g1p", "g2n", "g2p", "pdk", "cbd"], ["ff", "fr1"]]
+CASGATE = [["g1n", "g1p", "g2n", "g2p", "cbd"]]
+HOLD_N = [["sga", "sgb", "ht", "hga", "hgb", "hr1", "hr2", "vd", "voff"],
+          ["hf", "hfb1", "hfb2", "hfb3", "hfb4", "hfoff", "pdk"]]
+HOLD_P = [["hl1", "hl2", "hoff", "vb", "cbp"]]
 SERVO_P = [["sl1", "sl2", "sp1", "sp2", "pdq"]]
 SERVO_N = [["so1", "so2", "st"], ["sn1", "sn2", "lf", "lfb"]]
-SERVO_G = [["sga", "sgb"]]
 SERVO = ["sd2", "sd1", "sn", "st"]  # sd2 and st apart, the two that reach the loop
 LOCAL = ["bt", "bg", "bp", "bb", "bm"]  # nets of one bootstrap cell
 
 PORTS = ["vdd", "vss", "ga", "gb", "os", "iq", "sa", "sb", "vbn", "vbp", "en", "enb", "ph1", "ph1b",
          "ph2", "ph2b"]
-FIRST = ["ga", "gb", "os", "dl1", "dl2", "dl3", "dl4", "sa", "sb", "iq", "gq", "vss", "vdd"]
+FIRST = ["ga", "os", "gb", "dl1", "dl2", "dl3", "dl4", "sa", "sb", "iq", "gq", "vss", "vdd"]
 GAP = 2.0  # between rings
 
 
@@ -119,14 +134,13 @@ def nets():
         found.update(entry[1:5])
     for top, bottom, _, _ in CAPS.values():
         found.update((top, bottom))
-    found.update(RESISTOR[:2])
     found -= local_nets()
     capped = {net for cap in CAPS.values() for net in cap[:2]} & found
     return FIRST + sorted(found - set(FIRST) - capped) + sorted(capped - set(FIRST))
 
 
 class Section:
-    """A group of arrays, rows or a resistor inside one guard ring."""
+    """A group of arrays or rows inside one guard ring."""
 
     def __init__(self, kind, net, parts, tie="right"):
         self.kind, self.net, self.parts, self.tie = kind, net, parts, tie
@@ -143,25 +157,6 @@ class Section:
             part.y0 += cursor - part.extent()[3]
             cursor = part.extent()[1] - 1.0
         return self.extent()
-
-
-class Resistor:
-    def __init__(self, out, x0, y0):
-        self.out, self.x0, self.y0 = out, x0, y0
-        self.names = []
-
-    def extent(self):
-        half = RESISTOR[2] / 2 + 2.28
-        return self.x0, self.y0 - 2 * half, self.x0 + 1.27, self.y0
-
-    def draw(self, trunks):
-        x, y = self.x0 + 0.635, self.y0 - RESISTOR[2] / 2 - 2.28
-        ends = {}
-        for net, head in zip(RESISTOR[:2], res_high_po_0p35(self.out, x, y, RESISTOR[2])):
-            self.out.via(x, head)
-            self.out.box("met2", x - 0.2, head - 0.16, trunks[net], head + 0.16)
-            ends.setdefault(net, []).append(head)
-        return ends
 
 
 def array(out, names):
@@ -220,11 +215,7 @@ def build(path):
     out = Drawing("kowtr_squarer")
 
     # SECTIONS, top to bottom
-    sections = [Section("p", "vss", [Resistor(out, 0.0, 0.0)]),
-                Section("p", "vss", [rows(out, NMISC, extra=["vss"])]),
-                Section("p", "vss", [array(out, SINKS), array(out, CASCODES)]),
-                Section("n", "vdd", [rows(out, PFETS)]),
-                Section("n", "vdd", [array(out, MIRROR)])]
+    sections = [Section("n", "vdd", [array(out, MIRROR)])]
     cells = {}
     sections.append(Section("n", "vdd", [rows(out, SERVO_P)]))
     sections.append(Section("p", "vss", [rows(out, SERVO_N, extra=["vss"])]))
@@ -232,10 +223,12 @@ def build(path):
         cells[boot] = bootstrap_cell(out, boot)
         sections += cells[boot]
     sections.append(Section("p", "vss", [array(out, LOOP)]))
-    sections.append(Section("p", "vss", [rows(out, SERVO_G, extra=["vss"])]))
+    sections.append(Section("p", "vss", [rows(out, HOLD_N, extra=["vss"])]))
+    sections.append(Section("n", "vdd", [rows(out, HOLD_P)]))
     for boot in ("gb1", "gb2"):
         cells[boot] = bootstrap_cell(out, boot)
         sections += cells[boot]
+    sections.append(Section("p", "vss", [rows(out, CASGATE, extra=["vss"]), array(out, SINKS), array(out, CASCODES)]))
     check(sections)
 
     top, rings = 0.0, []
@@ -246,16 +239,17 @@ def build(path):
 
     # TRUNKS
     # Local trunks of the bootstrap cells stand left of the rings, the others right of them.
-    # The trunks run the whole height of the block, so they stand wide apart. df, the sink
-    # gate, comes first with vss beside it, far from gq, lf and their capacitor, because a
-    # few femtofarads from the isq swing onto df cost several percent of the output.
+    # The trunks run the whole height of the block, so they stand wide apart. The hold nets
+    # hf and df come first with vss beside them, far from gq, lf and their capacitor and from
+    # sa and sb, because a few femtofarads from the isq swing or the source swing onto them
+    # cost several percent of the output. ga and gb stand apart with os between them.
     # iq and the servo's inner nets follow at the narrow pitch, so that their tracks stay short
     # without pushing the long trunks further out. Wiring on sd1, sd2, sn and gq slows the
     # servo and raises the isq overshoot after a step.
     short = ["iq"] + SERVO
     start = max(ring[2] for ring in rings) + 1.0
-    columns = trunk_columns(["df", "vss"], start, pitch=2.0)
-    columns.update(trunk_columns(short, start + 4.0, pitch=TRUNK_PITCH))
+    columns = trunk_columns(["hf", "df", "vss"], start, pitch=2.0)
+    columns.update(trunk_columns(short, start + 6.0, pitch=TRUNK_PITCH))
     rest = [net for net in nets() if net not in columns]
     columns.update(trunk_columns(rest, max(columns.values()) + 2.0, pitch=2.0))
     local = {f"{net}_{boot}": -1.5 - index * 0.8 for boot in BOOTS for index, net in enumerate(LOCAL)}

@@ -7,8 +7,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "lvtn": (125, 44), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -384,7 +383,9 @@ def tie_ring(out, ring, ys, side="right"):
 
 def cap_mim_m3_1(out, left, bottom, width, length):
     """A MIM capacitor with its top plate on met4 and its bottom plate brought up to a met4 strip
-    below it, spaced as the kit's generator does. Returns the y of the top and bottom straps."""
+    below it, spaced as the kit's generator does. Returns the y of the top and bottom straps.
+    The corner goes on the grid first, so that every row of cuts keeps its 0.2 um spacing."""
+    left, bottom = snap(left), snap(bottom)
     right, top = left + width, bottom + length
     out.box("capm", left, bottom, right, top)
     out.box("met3", left - 0.2, bottom - 1.66, right + 0.2, top + 0.2)
@@ -400,22 +401,3 @@ def cap_mim_m3_1(out, left, bottom, width, length):
     return snap((bottom + top) / 2), snap(strip)
 
 
-def res_high_po_0p35(out, x, y, length):
-    """A straight 0.35 um high-resistance poly resistor centred on (x, y), heads on met1 at both ends.
-    Returns the y of the two head centres, top first."""
-    half = length / 2
-    out.box("poly", x - 0.175, y - half - 2.08, x + 0.175, y + half + 2.08)
-    out.box("polyres", x - 0.175, y - half, x + 0.175, y + half)
-    out.box("rpm", x - 0.635, y - half - 2.28, x + 0.635, y + half + 2.28)
-    out.box("psdm", x - 0.95, y - half - 2.855, x + 0.95, y + half + 2.855)
-    out.box("npc", x - 0.27, y - half - 2.175, x + 0.27, y + half + 2.175)
-    heads = []
-    for sign in (1, -1):
-        inner, outer = y + sign * half, y + sign * (half + 2.0)
-        out.box("licon", x - 0.095, inner, x + 0.095, outer)
-        out.box("li", x - 0.175, inner - sign * 0.08, x + 0.175, outer + sign * 0.08)
-        out.contacts("mcon", x - 0.085, min(inner, outer) + 0.01, x + 0.085, max(inner, outer) - 0.01,
-                     CONTACT, MCON_PITCH, "y")
-        out.box("met1", x - 0.125, inner - sign * 0.055, x + 0.125, outer + sign * 0.05)
-        heads.append(y + sign * (half + 1.0))
-    return heads
