@@ -13,6 +13,15 @@ xcgoff vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xclamp iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the normal pin level
 xpdn iin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns both halves of the signal to ground in power-down
 
+* overload boost
+* While the pin current passes I0 the class-A input clips and the clamp conducts. The
+* squarer gives at most about 2*IB of isq once X passes 4*IB, so a loop that starts from
+* the floor grows out of overload only slowly, and at ss_hot it had not settled after
+* 20 us. A copy of the clamp pulls vf down while the input clips, which raises IB and I0
+* until the clipping ends. It is off whenever I0 carries the peak, as in every settled
+* reading of the specification's rows.
+xboost vf iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the clamp's W/L, 9 fF on the pin
+
 * MIRROR UNITS
 * Unit k is the diode while rk is high and copies into sb while rkb is high. The
 * two never overlap, because an overlap would short g to sb through the unit's drain.

@@ -89,41 +89,37 @@ xbs_os2 bg_os2 vdd bm_os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xbz_os2 bm_os2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SOURCE SINKS
-* The hold sets the common gate df of the two sinks so that the mean of ga and gb,
-* and with it the midpoint of sa and sb, stays at vref. The sink on sb then forces
-* I4 - I3 = X. The sinks trade places on the chop phases through their cascodes,
-* which make before they break, so sa and sb always keep a sink.
-xk1 dk1 df vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so that 55 uA leaves the sink and its cascode saturated with sa near 0.3 V
+* The follower xff holds sa and sets the common gate df of the two sinks, so the
+* sink on sb forces I4 - I3 = X. The sinks trade places on the chop phases through
+* their cascodes, which make before they break, so sa and sb always keep a sink.
+xk1 dk1 df vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so that 55 uA leaves the sink and its cascode saturated with sb near 0.2 V
 xk2 dk2 df vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xc1a sa cg1 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xc2b sb cg1 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xc1b sb cg2 dk1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xc2a sa cg2 dk2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xff df vff sa vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xffb df vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, one PU
+xcfd sa df sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ carries sa to the sink gates at speed, the follower alone rings when I3 is small
+xfsb sb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ returns the follower current on sb
 
-* midpoint hold
-* The pair senses ga and gb by their gates, so it adds no current to sa or sb. The
-* wide lvt devices on vref need about 0.3 V less gate than the nfet_01v8 pair at ga
-* and gb, so the mean of ga and gb is held that step above vref. The step rises with
-* temperature while the diode below falls, and the held level moves by 1 mV between
-* ss_cold and ss_hot. The capacitors carry the midpoint of sa and sb to hf at speed,
-* and the follower passes hf on to the sink gates. The sinks need about 50 mV on df at
-* the signal frequency to carry X/2, which the pair alone cannot give into 0.55 pF.
-* df falls only as fast as the pull-down lets it: 10 uA read -21.1 % and 20 uA -15.7 %
-* on rms16 at ss_hot, extracted in the first floorplan.
+* gate level hold
+* The follower holds sa within nanoseconds, as the chop edges need. Its gate vff is
+* set slowly by a pair that holds the mean of ga and gb a fixed step above vref, so sa
+* comes from transistors and sits lower where the loop gates need more room. The pair
+* senses ga and gb by their gates, so it adds no current to sa or sb. The wide lvt
+* devices on vref need about 0.3 V less gate than the nfet_01v8 pair at ga and gb. A
+* higher mean gate draws more current into the ga and gb side, which lowers vff and sa.
+* A midpoint hold through the sink gates alone lost the 5 uA point to the chop edges,
+* which pull ga and gb down by 0.25 V at 5 uA (design failure notes).
 xht ht vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, one NU
-xhga hd ga ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to keep capacitance off ga and gb
-xhgb hd gb ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhr1 hf vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide lvt, for the step over vref
-xhr2 hf vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhga vff ga ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to keep capacitance off ga and gb
+xhgb vff gb ht vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhr1 hd vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide lvt, for the step over vref
+xhr2 hd vref ht vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhl1 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhl2 hf hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcfa sa hf sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 12 x 12 and 4 x 4 both hold worse at 16 MHz, 10 x 10 costs 2 points at tt
-xcfb sb hf sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xhf vdd hf df vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhfb1 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA in four NU, for the fall of df at 32 MHz
-xhfb2 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhfb3 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhfb4 df vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhl2 vff hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcvf vff vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ the pair's dominant pole, well below the signal and chop rates
 
 * hold reference
 * An nfet_01v8 diode just below its zero-temperature-coefficient density.
@@ -175,6 +171,6 @@ xsn2 gq sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * POWER-DOWN
 xpdq gq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its leakage lands on the servo node
 xpdk df enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhfoff hf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvfoff vff enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhoff hd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kowtr_squarer

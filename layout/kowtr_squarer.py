@@ -24,18 +24,16 @@ DEVICES = {
     "c2b": ("nlvt", "sb", "cg1", "dk2", "vss", 30.0, 0.35),
     "c1b": ("nlvt", "sb", "cg2", "dk1", "vss", 30.0, 0.35),
     "c2a": ("nlvt", "sa", "cg2", "dk2", "vss", 30.0, 0.35),
+    "ff": ("nlvt", "df", "vff", "sa", "vss", 0.84, 0.5),
+    "ffb": ("p", "df", "vbp", "vdd", "vdd", 4.0, 2.0),
+    "fsb": ("p", "sb", "vbp", "vdd", "vdd", 4.0, 2.0),
     "ht": ("n", "ht", "vbn", "vss", "vss", 2.0, 2.0),
-    "hga": ("n", "hd", "ga", "ht", "vss", 0.42, 2.0),
-    "hgb": ("n", "hd", "gb", "ht", "vss", 0.42, 2.0),
-    "hr1": ("nlvt", "hf", "vref", "ht", "vss", 2.0, 1.0),
-    "hr2": ("nlvt", "hf", "vref", "ht", "vss", 2.0, 1.0),
+    "hga": ("n", "vff", "ga", "ht", "vss", 0.42, 2.0),
+    "hgb": ("n", "vff", "gb", "ht", "vss", 0.42, 2.0),
+    "hr1": ("nlvt", "hd", "vref", "ht", "vss", 2.0, 1.0),
+    "hr2": ("nlvt", "hd", "vref", "ht", "vss", 2.0, 1.0),
     "hl1": ("p", "hd", "hd", "vdd", "vdd", 2.0, 1.0),
-    "hl2": ("p", "hf", "hd", "vdd", "vdd", 2.0, 1.0),
-    "hf": ("nlvt", "vdd", "hf", "df", "vss", 4.0, 0.35),
-    "hfb1": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
-    "hfb2": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
-    "hfb3": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
-    "hfb4": ("n", "df", "vbn", "vss", "vss", 2.0, 2.0),
+    "hl2": ("p", "vff", "hd", "vdd", "vdd", 2.0, 1.0),
     "vb": ("p", "vref", "vbp", "vdd", "vdd", 4.0, 2.0),
     "vd": ("n", "vref", "vref", "vss", "vss", 0.84, 1.0),
     "voff": ("n", "vref", "enb", "vss", "vss", 0.42, 0.5),
@@ -61,7 +59,7 @@ DEVICES = {
     "sn2": ("n", "gq", "sn", "vss", "vss", 1.0, 2.0),
     "pdq": ("p", "gq", "en", "vdd", "vdd", 0.42, 0.5),
     "pdk": ("n", "df", "enb", "vss", "vss", 0.42, 0.15),
-    "hfoff": ("n", "hf", "enb", "vss", "vss", 0.42, 0.15),
+    "vfoff": ("n", "vff", "enb", "vss", "vss", 0.42, 0.15),
     "hoff": ("p", "hd", "en", "vdd", "vdd", 0.42, 0.5),
 }
 for unit in range(1, 9):
@@ -89,7 +87,7 @@ for boot in BOOTS:
         DEVICES[f"{role}_{boot}"] = tuple(fields)
 
 # name: (top plate, bottom plate, W, L)
-CAPS = {"cfa": ("sa", "hf", 6, 6), "cfb": ("sb", "hf", 6, 6), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 30, 30),
+CAPS = {"cfd": ("sa", "df", 10, 10), "cvf": ("vff", "vss", 24, 24), "cbc": ("vcas", "vss", 20, 20), "cc": ("lf", "gq", 30, 30),
         "cos": ("os", "vss", 14, 14)}
 for boot in BOOTS:
     CAPS[f"bc_{boot}"] = (f"bt_{boot}", f"bb_{boot}", 9, 9)
@@ -101,9 +99,10 @@ for boot in BOOTS:
 # mirror, ga above the loop and gb below it, and their trunks come first.
 # The servo stands under the mirror, apart from its ga and gb pair under the loop, so that
 # gq and its inner nets stay short and the drain trunks dl1 to dl4 do not grow.
-# The midpoint hold and its reference follow the loop, so that the trunk of ga ends at the
-# hold's pair and the hold node hf stays short; every femtofarad on ga and gb steals from the
-# IB diodes at the signal frequency. The tall sink and cascode arrays close the block, under
+# The gate level hold, its reference and the follower follow the loop, so that the trunk of
+# ga ends at the hold's pair; every femtofarad on ga and gb steals from the IB diodes at the
+# signal frequency (ga and gb read 72 and 77 fF of wiring with the pair at the top of the
+# block, 32 and 38 fF here). The tall sink and cascode arrays close the block, under
 # the gb cells, where only sa, sb, df and the cascode gates reach them.
 LOOP = [["ml1", "ml4"], ["ml3", "ml2"]]
 SINKS = [["k1", "k2"]]
@@ -111,8 +110,8 @@ CASCODES = [["c1a", "c2b"], ["c2a", "c1b"]]
 MIRROR = [["mq1", "mq2", "mq3"], ["mq4", "mq9", "mq5"], ["mq6", "mq7", "mq8"]]
 CASGATE = [["g1n", "g1p", "g2n", "g2p", "cbd"]]
 HOLD_N = [["sga", "sgb", "ht", "hga", "hgb", "hr1", "hr2", "vd", "voff"],
-          ["hf", "hfb1", "hfb2", "hfb3", "hfb4", "hfoff", "pdk"]]
-HOLD_P = [["hl1", "hl2", "hoff", "vb", "cbp"]]
+          ["ff", "vfoff", "pdk"]]
+HOLD_P = [["hl1", "hl2", "hoff", "vb", "cbp", "ffb", "fsb"]]
 SERVO_P = [["sl1", "sl2", "sp1", "sp2", "pdq"]]
 SERVO_N = [["so1", "so2", "st"], ["sn1", "sn2", "lf", "lfb"]]
 SERVO = ["sd2", "sd1", "sn", "st"]  # sd2 and st apart, the two that reach the loop
@@ -240,7 +239,7 @@ def build(path):
     # TRUNKS
     # Local trunks of the bootstrap cells stand left of the rings, the others right of them.
     # The trunks run the whole height of the block, so they stand wide apart. The hold nets
-    # hf and df come first with vss beside them, far from gq, lf and their capacitor and from
+    # vff and df come first with vss beside them, far from gq, lf and their capacitor and from
     # sa and sb, because a few femtofarads from the isq swing or the source swing onto them
     # cost several percent of the output. ga and gb stand apart with os between them.
     # iq and the servo's inner nets follow at the narrow pitch, so that their tracks stay short
@@ -248,7 +247,7 @@ def build(path):
     # servo and raises the isq overshoot after a step.
     short = ["iq"] + SERVO
     start = max(ring[2] for ring in rings) + 1.0
-    columns = trunk_columns(["hf", "df", "vss"], start, pitch=2.0)
+    columns = trunk_columns(["vff", "df", "vss"], start, pitch=2.0)
     columns.update(trunk_columns(short, start + 6.0, pitch=TRUNK_PITCH))
     rest = [net for net in nets() if net not in columns]
     columns.update(trunk_columns(rest, max(columns.values()) + 2.0, pitch=2.0))

@@ -4,7 +4,7 @@ KOWTR squarer pole from X to isq at the 20 uA point
 * mean of isq for the whole 20 uA sine (X = 40 uA peak) is then read at 24 MHz
 * against 4 MHz, since only the mean reaches the filter. Last, with X held at 20 uA,
 * 2 uA steps into both sa and sb move the sink gate df, and its overshoot over the
-* settled step shows the midpoint hold's own damping. Run it at ss_hot.
+* settled step shows the follower's own damping. Run it at ss_hot.
 
 .include $CORNER_INC
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
