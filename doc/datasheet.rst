@@ -103,8 +103,10 @@ and signal roles of the loop exchange through bootstrapped lvt drain switches,
 the two cascoded sinks on sa and sb trade places through their cascode gates,
 and the four IB unit groups exchange pairs. The diode role of the input rotates
 through its three units on every fourth chop_clk edge. A servo holds os at the
-mean gate level of the loop, and a replica on a poly resistor holds sa near
-0.45 V.
+mean gate level of the loop. An lvt follower holds sa within nanoseconds through
+the sink gates, and a slow pair sets the follower's gate so that the mean of ga
+and gb stays a fixed step above a transistor reference; sa sits near 0.45 V at tt
+and lower at ss_hot, where the loop gates need the room.
 
 The G copy works into a pfet output cascode. Its gate line vcp comes from the
 bias block, which also carries some of the squarer's 8 MHz line, so the cascode
@@ -113,7 +115,10 @@ cascode's source gout hold it through each pair exchange of the mirror.
 
 When en is low, vf is pulled to vdd, every mirror line goes to its off rail, the
 squarer's isq and sink gates are clamped, and an nfet returns the oscillator's
-signal at the pin to ground. After enable a floor detector pulls vf down with
+signal at the pin to ground. While the pin current passes I0 the class-A input
+clips and its pin clamp conducts; a copy of the clamp then pulls vf down, which
+raises IB and I0 until the clipping ends, so a large signal that meets the loop
+at its floor does not hold it in the squarer's overload. After enable a floor detector pulls vf down with
 15 uA while IF is below about 40 nA, which precharges the filter. With no input
 a linear floor in the filter mirrors any shortfall of IF below about 0.15 uA
 into the fold, so IF rests there and the fold stays biased for the next signal.
@@ -134,11 +139,11 @@ Blocks
        a Johnson counter on every fourth chop_clk edge, with long-L hold delays
        in the counter and the ring, held in power-down
    * - kowtr_input
-     - pin cascode, clamp and power-down switch, three cascoded rotating pfet
+     - pin cascode, clamp with its overload copy onto vf, power-down switch, three cascoded rotating pfet
        units with lvt role switches, I0 sink and 2*I0 return at sb set from vf
    * - kowtr_squarer
      - lvt loop, eight bootstrapped drain switches on six bootstraps, cascoded
-       sinks, sa replica, isq units with the os servo, isq/8 output (drawn)
+       sinks, sa follower with the gate level hold, isq units with the os servo, isq/8 output (drawn)
    * - kowtr_lpf
      - fold of isq/8 onto vf, Ic/8 from the reference, 3.6 pF MIM, linear
        floor
@@ -175,9 +180,18 @@ plain ngspice on the schematic of one leaf, outside CI).
      - Figure
      - Budget
    * - ``sqlaw``, converged loop error with Ic, 5 to 20 uA and test squares
-     - four corners
+     - four corners, squarer before the gate level hold
      - -1.75 to +1.85 % (sine), -0.80 to +2.81 % (squares)
      - 1.7 %
+   * - ``sqlaw``, the squarer of commit a06dc9d
+     - ss_hot
+     - -1.50 % at 5 uA, -2.78 % at 20 uA; highest gate 1.201 V, lowest IB unit
+       drain 1.259 V, every unit within 0.19 % of saturation at the X peaks
+     - 1.7 %; 1.31 V
+   * - ``sqlaw``, the squarer of commit a06dc9d
+     - ss_cold crossing with low MIM
+     - -0.09 % at 5 uA, -0.73 % at 20 uA; sa 0.381 V, highest gate 1.167 V
+     - 1.7 %; 1.36 V
    * - ``sqedge``, chop-edge effect on mean isq
      - tt
      - -0.30 % at 5 uA, -0.51 % at 20 uA (edge at the X peak)
@@ -208,10 +222,12 @@ and each group of 16 units in two rows of eight placed symmetrically above and
 below it, so every group's centroid is on F. A row holds one drain net only,
 which keeps each chopped unit node near 80 fF. Dummies and tap strips ring the
 array. The squarer
-(45,032 um²) has its loop and its sink cascodes as cross-quads with dummies, the
+(68,451 um²) has its loop and its sink cascodes as cross-quads with dummies, the
 isq units on a 3 x 3 grid about the output unit, each bootstrap as a local cell
 beside the switch it drives, and the os servo directly under the isq units so its
-inner nets stay short.
+inner nets stay short. The gate level hold, its reference and the follower on sa
+sit directly under the loop, so the ga and gb trunks end there (32 and 38 fF of
+wiring), and the tall sink and cascode arrays close the block at the bottom.
 
 .. image:: plots/kowtr_fbmirror.png
 
@@ -237,7 +253,7 @@ The bench then runs the model in Icarus and the converter in ngspice on the same
 16 MHz, 20 uA peak sine, and prints the model's agreement with the transistors
 (row model_agreement) and the fitted parameters.
 
-The sign-off run of commit 9b5b501 gave the figures below (model against the
+The sign-off run of commit a06dc9d gave the figures below (model against the
 converter with the squarer and the feedback mirror extracted).
 
 .. list-table::
@@ -250,34 +266,34 @@ converter with the squarer and the feedback mirror extracted).
      - Fitted G
      - Fitted tau
    * - tt
-     - -1.72 %
-     - -4.26 %
-     - +2.60 %
+     - -1.58 %
+     - -3.05 %
+     - +1.47 %
      - 15.97
      - 7.19 us
    * - ss_cold
-     - -1.24 %
-     - -3.24 %
-     - +2.02 %
-     - 15.97
+     - -1.22 %
+     - -1.61 %
+     - +0.35 %
+     - 15.96
      - 6.65 us
    * - ss_hot
-     - -2.85 %
-     - -15.77 %
-     - +15.28 %
+     - -2.92 %
+     - -6.37 %
+     - +3.64 %
      - 16.00
-     - 7.90 us
+     - 7.88 us
    * - ff_hot
-     - -2.81 %
-     - -5.99 %
-     - +3.33 %
+     - -2.60 %
+     - -2.30 %
+     - -0.35 %
      - 16.00
-     - 7.60 us
+     - 7.56 us
 
-The agreement row is met at no corner (ss_cold misses by 0.02 points). The model has no term for the
-loop's chopped dynamics, which cost the converter about 2.5 points at tt, and at
-ss_hot the converter's own error comes from the loop-gate ceiling listed
-under known limits. The row stands in ``signoff/pending`` with its attempts.
+The agreement row is met at tt, ss_cold and ff_hot. At ss_hot the converter still
+loses about 3.4 points more than the model, because the loop gates pass the IB
+units' line at the 16 MHz X peaks there (known limits), for which the model has
+no term. The row stands in ``signoff/pending`` with its attempts.
 
 The records below come from the model fitted at tt (``make model-records``,
 tables in the model records note). They are optimistic by the model's
@@ -326,7 +342,7 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd
      - 0.155 ns
      - 0 or more
 
-These are the flow's own figures from the sign-off run of commit 9b5b501 (routed
+These are the flow's own figures from the sign-off run of commit a06dc9d (routed
 layout with its extracted parasitics, read by OpenSTA one corner at a time). The
 testbench around the model read no failure and no unknown output.
 
@@ -350,15 +366,19 @@ mirror extracted.
 Known limits
 ------------
 
-- At ss_hot and 1.71 V the IB units leave saturation at the 20 uA X peaks. The
-  squarer holds sa, so the loop's highest gate reaches 1.435 V and the lowest
-  unit drain 1.464 V against the 1.31 V at which a unit keeps its current within
-  1 % (``make sqlaw``). The error rows read about -16 % (16 MHz, 20 uA) and
-  -29 % (24 against 4 MHz) there. A hold of the midpoint of sa and sb is the
-  fix, and it is not in the design yet.
+- At ss_hot and 1.71 V the loop gates still pass the IB units' line at the
+  16 MHz X peaks. The gate level hold keeps them at 1.201 V at DC (``make
+  sqlaw``), but in the converter they peak at 1.35 V against the 1.31 V at which
+  a unit keeps its current within 1 %. The error rows read -6.4 % (16 MHz,
+  20 uA), -10.1 % (16 MHz, 5 uA) and -15.5 % (24 against 4 MHz) there, and met
+  at the other three corners. The hold of sa and sb at their midpoint that
+  revision 4 plans is not in the design (design failure notes).
+- Beyond the crest-factor limit the input clips, and the overload copy of its
+  pin clamp raises IB until I0 carries the peak, so a pulse train of crest
+  factor 3 reads -32.8 % at tt (-48.7 % before), low but not collapsed.
 - The input's 2*I0 return at sb is not cascoded and moves by 0.8 to 1.2 % of X
   between the X peaks.
-- At tt the 16 MHz error is -4.3 %. About 1 point of it is the 80 fF on each
+- At tt the 16 MHz error is -3.05 %. About 1 point of it is the 80 fF on each
   chopped unit node of the feedback mirror, which the pair exchange moves
   between ga, gb and os.
 - At ss_hot the 4 MHz ripple is largest, because vf itself still carries the
@@ -368,19 +388,17 @@ Known limits
   over the corners, and the state offsets are 0.83 uA sigma against 0.7 uA.
 - The 1:8 isq copy inside the squarer is neither chopped nor sized for
   matching.
-- The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 %, and
-  one Ic does not cover cold and hot corners alike.
-- At the ss_cold crossing with low-resistance poly, sa sits at 0.35 V, below its
-  0.40 V window, because its level is set by a poly resistor.
-- The model reads above the converter at every corner, because it has no term
-  for the chopped dynamics of the loop (the chop edges and the pair exchange's
-  charge on the mirror's unit nodes), which the block runs at their operating
-  point do not show. At ss_hot the converter itself is far off.
+- The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 % in the
+  squarer before the gate level hold, and 2.78 % at 20 uA at ss_hot with it; one
+  Ic does not cover cold and hot corners alike.
+- The model agrees with the converter within 1.5 % at tt, ss_cold and ff_hot.
+  At ss_hot it reads 3.6 % above the converter, because it has no term for the
+  IB units leaving saturation at the X peaks.
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the output ratio
   alone, which the bench ``gratio`` reads from the model bench's block runs.
 - The benches need a 3 ns step. At 4 ns with ngspice's default truncation-error
-  tolerance the rotation divider gains a second token at tt and rms16 reads
-  +25.6 %, while at 4 ns with trtol 1 it reads -4.25 %.
+  tolerance the rotation divider gained a second token at tt and rms16 read
+  +25.6 % (commit 9b5b501's design), while at 4 ns with trtol 1 it read -4.25 %.
 
 Pending rows
 ------------

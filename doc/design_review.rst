@@ -278,30 +278,38 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        l=16 at 0.88 uA) loses 1 % of its current above 1.36 V at 1.71 V.
      - breaks err_16m_20u, err_16m_5u, flat_24m_vs_4m, settle_20us and startup
        at ss_hot
-     - Planned: a common-mode hold of sa and sb at their midpoint, each unit's
-       drain at or below 1.31 V (ss_hot) and 1.36 V (ss_cold). Not yet in the
-       design: a first cut met the line at DC but not in the converter (design
-       failure notes, midpoint hold).
+     - The follower on sa is kept for speed, the sinks widened to w=48 with
+       w=30 cascodes, and the follower's gate set by a slow pair that holds the
+       mean of ga and gb a step above a transistor reference (sa 0.36 V at
+       ss_hot in the converter). The hold of sa and sb at their midpoint was
+       built in two cuts and not kept (design failure notes). A copy of the
+       input's pin clamp pulls vf down while the input clips, against the slow
+       start out of overload.
      - ``make sqlaw`` at ss_hot and ss_cold, the error rows at ss_hot.
-       ``make sqlaw`` with the squarer as drawn (schematic): at the 20 uA positive
-       peak the highest gate is 1.435 V and the lowest unit drain 1.464 V at
-       ss_hot (that unit 5.2 % below saturation), and 1.303 V and 1.363 V at
-       ss_cold (0.28 % below), so the line is missed at both corners.
-       In the sign-off run of commit 9b5b501 ``err_16m_20u`` reads -15.8 %,
-       ``err_16m_5u`` -15.8 %, ``flat_24m_vs_4m`` -28.8 %, ``settle_20us``
-       -2.72 % and ``startup`` -3.66 % at ss_hot (unmet, listed with
-       midpoint_hold).
+       ``make sqlaw`` with the squarer of commit a06dc9d (schematic): highest gate
+       1.201 V and lowest unit drain 1.259 V at ss_hot, every unit within 0.19 %
+       of saturation at the 20 uA peaks (met at DC); 1.167 V at the ss_cold
+       crossing with low MIM. In the sign-off run of commit a06dc9d
+       ``settle_20us`` (-1.00 %) and ``startup`` (-0.99 %) are met at ss_hot;
+       ``err_16m_20u`` reads -6.37 %, ``err_16m_5u`` -10.15 % and
+       ``flat_24m_vs_4m`` -15.5 % there (listed), with the gates peaking at
+       1.35 V at 16 MHz. At commit 9b5b501 these read -15.8, -15.8, -28.8, -2.72
+       and -3.66 %.
    * - 28
      - The hold carries X/2 at the signal frequency: each sink carries
        2*IB + X^2/(16*IB) - X/2, 15 to 55 uA at 16 to 24 MHz, and the sink
        carrying 55 uA sits at the lowest source.
      - breaks the sink row, err_16m_20u and flat_24m_vs_4m at ss_hot
-     - A hold that senses by gates with gain at 24 MHz, and sinks sized for
-       55 uA at the lowest source. Not yet in the design.
-     - The first cut (a 5 uA pair on ga and gb into df with MIM halves from sa
-       and sb, w=48 sinks) held the midpoint at DC but let sb swing from 0.164
-       to 0.611 V at 16 MHz, ss_hot, and read -14.69 % there (converter runs on
-       its own branch, both drawn blocks extracted).
+     - Sinks sized for 55 uA at the lowest source (w=48, cascodes w=30). The
+       sinks are driven by the follower on sa, which has gain at the signal
+       frequency; the pair that senses ga and gb by their gates only sets its
+       level.
+     - The first midpoint cut let sb swing from 0.164 to 0.611 V at 16 MHz,
+       ss_hot (-14.69 %); the second, drawn, read -9.25 % at ss_hot but -14.5 %
+       at 5 uA at tt, because the chop edges drive the pair (runs on their own
+       branch, both drawn blocks extracted). ``make sqlaw`` at ss_hot with the
+       kept design: sinks within 1.49 % of X at the 20 uA peak, of which the
+       2*I0 return carries most (listed as return_sink_row).
    * - 29
      - A larger loop W/L costs more law residue than the row allows (about 2.5
        to 3.1 % for the W/L that would gain 0.12 to 0.17 V).
@@ -312,8 +320,10 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
      - IB units with a lower saturation voltage cost sigma or tau, and a lower
        sa alone starves the return.
      - breaks settle_20us or err_16m_20u_mismatch, and the sink row
-     - Neither is used.
-     - Not applicable.
+     - Lower-voltage IB units are not used. sa is lower only where the gate
+       level hold puts it (0.36 V at ss_hot, about 0.45 V at tt), with the
+       wider sinks.
+     - ``make sqlaw`` at ss_hot: lowest sb 0.288 V, sinks within 1.49 % of X.
    * - 31
      - A cascode beside the exchange switch takes back the headroom (0.13 to
        0.2 V on a unit drain).
@@ -335,9 +345,10 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        3 us. No supply current is added. The G copy's gate-line RC was not
        built, because vf sits near 0.47 V where no pfet resistor conducts.
      - ``ripple_4m`` and ``ripple_4m_chop1m_mismatch``.
-       In the sign-off run of commit 9b5b501 ``ripple_4m`` reads 0.43 % (tt),
-       0.43 % (ss_cold), 1.28 % (ss_hot) and 0.45 % (ff_hot), and
-       ``ripple_4m_chop1m_mismatch`` 1.34 to 1.48 % over three samples (met).
+       In the sign-off run of commit a06dc9d ``ripple_4m`` reads 0.41 % (tt),
+       0.42 % (ss_cold), 0.56 % (ss_hot) and 0.41 % (ff_hot), and
+       ``ripple_4m_chop1m_mismatch`` 1.06 to 1.21 % over three samples (met);
+       1.28 % at ss_hot and 1.34 to 1.48 % at commit 9b5b501.
        The same bench at a 1 MHz chop clock without mismatch reads 0.61 % (tt),
        0.61 % (ss_cold), 1.86 % (ss_hot) and 0.67 % (ff_hot), single runs
        outside sign-off.

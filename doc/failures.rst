@@ -462,6 +462,9 @@ gain at the signal frequency (a faster stage into the sink gates, or X fed as
 Midpoint hold, second cut (schematic only)
 ------------------------------------------
 
+This section records the schematic work; the drawn cut follows below.
+
+
 The first cut was taken further on the schematic, with ``rms16`` at ss_hot as
 the measure (first cut on the schematic: -7.16 % at ss_hot, -4.08 % at tt).
 
@@ -491,6 +494,75 @@ schematic. ``make sqlaw`` at ss_hot puts the highest gate at 1.229 V and the
 lowest unit drain at 1.281 V, with the sinks within 0.33 % of X. It adds about
 12.8 uA at tt against the first cut on the schematic. It is not drawn and was
 not run extracted or in a sign-off run, so the squarer as drawn stays.
+
+Midpoint hold, second cut drawn (not kept)
+------------------------------------------
+
+The second cut was drawn in the block's old floorplan, with the hold's pair at the
+top of the block. It passed DRC and LVS, but ``rms16`` with both blocks extracted
+read -21.09 % at ss_hot against -4.20 % on the schematic of the same run set, and
+-3.62 % at tt. Node probes at ss_hot showed hf clipped at 1.34 V by the pfet load of
+the pair, df no higher than 0.66 V, sa and sb swinging from 0.29 to 0.71 V at 22 us
+and the output still rising. Attempts, each one ``rms16`` run at ss_hot:
+
+- pfet loads and follower widened (w=8): -34.2 %; pull-down of df doubled to
+  20 uA: -15.7 %; both: -20.7 %;
+- 20 uA and 10 x 10 um MIM halves from sa and sb straight onto df: -46.2 %;
+- 20 uA and 10 x 10 um halves on hf: -11.8 %, but -5.21 % at tt and -7.48 % at
+  ff_hot. Split at ss_hot: -5.20 % on the schematic, -8.39 % with the squarer alone
+  extracted and -6.57 % with the feedback mirror alone extracted;
+- the block re-placed with the hold's pair, reference and follower under the loop
+  and the sink arrays at the bottom, which cut the wiring on ga and gb from 72 and
+  77 fF (trunks of 450 and 481 um) to 32 and 38 fF: -9.25 % at ss_hot, -3.04 % at
+  tt, -1.73 % at ss_cold and -4.71 % at ff_hot with 20 uA and 6 x 6 um halves.
+
+That cut then lost the 5 uA point: ``rms16_5u`` read -14.5 % at tt and -10.4 % at
+ff_hot against -5.47 and -2.48 % before, and -2.37 % on the schematic. At 5 uA the
+chop edges pull ga and gb down by about 0.25 V within 2 ns in the extraction. The
+pair reads that as a low midpoint, hf falls to 0.67 V and df to 0.08 V, the sinks
+let go, and sa and sb rise to 0.97 V before the loop recovers about 100 ns later,
+at every edge. The pair sensing os, which the servo holds at the mean of ga and gb
+and which moves only 40 mV at the edges, gave -9.35 % at 5 uA and -6.38 % at tt at
+20 uA. The cut was not kept; the floorplan and the wide sinks were.
+
+Gate level hold over the follower
+---------------------------------
+
+The kept design goes back to the follower xff that holds sa within nanoseconds,
+keeps the w=48 sinks and w=30 cascodes of the midpoint cuts, and sets the
+follower's gate vff from the pair that holds the mean of ga and gb a step above
+vref, with a 24 x 24 um MIM on vff as the pair's dominant pole. sa then comes from
+transistors, and the poly resistor is gone. At ss_hot sa settles at 0.36 V instead
+of 0.45 V, which gives the loop gates about 0.1 V of room. ``rms16_5u`` at tt
+read +2.23 % on the schematic and -3.22 % extracted, ``rms16`` -3.98 % at ss_hot on
+the schematic and -6.37 % extracted, where the highest gate still reaches 1.35 V
+at the X peaks.
+
+Slow start out of overload at ss_hot
+------------------------------------
+
+Once X passes 4*IB the MOS translinear loop has no solution with both I3 and I4
+positive and gives at most about 2*IB of isq, so a loop that starts from the filter
+floor grows out of overload at a rate set by how far isq stays above its settled
+value. Meters between the blocks at ss_hot showed iq at 0.57 uA with IB at 4.9 uA
+against 0.87 uA settled at 14.3 uA: sb jumped by 0.4 V once a period, the loop
+gates reached 1.43 V and the IB units starved, and the output read 6.5 uA at 10 us
+and was still rising at 22 us. The input block clips at the same time, because
+the pin current passes I0 = 2*IB + floor, and its pin clamp conducts. A copy of the
+clamp now pulls vf down while the input clips. Copies of W/L 0.05, 0.1, 0.5 and 1
+read -8.54, -7.98, -6.64 and -6.06 % at ss_hot on ``rms16`` in the re-placed midpoint
+cut (-9.25 % without); the kept w=1 l=1 copy reads -6.29 % there and puts about 9 fF of gate
+on the pin (w=2 l=2 about 35 fF). ``startup`` at ss_hot read -1.00 % with it. It is off
+once I0 carries the peak, so no settled row sees it, and ``rms16_5u`` at tt read
+-5.41 % with it in the old squarer against -5.47 % without.
+
+Cut rows of a MIM off the grid
+------------------------------
+
+The 30 x 30 um MIM cc failed ``via3.2`` (148 places) once the block was re-placed:
+its centre fell on half a grid step, the rows of via3 cuts were snapped one by
+one, and neighbouring rows came 0.195 um apart. The MIM's corner is now snapped
+before its cuts are laid out; the feedback mirror's GDS is unchanged by it.
 
 2*I0 return at sb
 -----------------

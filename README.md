@@ -12,8 +12,8 @@ in the fast path is chopped on a 1 to 2 MHz clock. A 2-bit DAC and a
 SystemVerilog sequencer let a production tester check the converter without a
 16 MHz source.
 
-The circuits are hand-written SPICE on sky130 nfet_01v8, nfet_01v8_lvt, pfet_01v8,
-cap_mim_m3_1 and one high-resistance poly resistor, one leaf block a file in `ip/`.
+The circuits are hand-written SPICE on sky130 nfet_01v8, nfet_01v8_lvt, pfet_01v8
+and cap_mim_m3_1, one leaf block a file in `ip/`.
 The squarer and the feedback mirror are drawn by klayout.db scripts in `layout/`,
 and every converter bench simulates both from their extraction.
 
@@ -29,44 +29,45 @@ and every converter bench simulates both from their extraction.
 
 ## Results
 
-Figures come from one whole `signoff run`, the CI run of commit 9b5b501. The
+Figures come from one whole `signoff run`, the CI run of commit a06dc9d. The
 squarer and the feedback mirror are simulated from their extracted layouts, and
 every other leaf from its schematic with estimated wire loads.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| err_16m_20u_tt | -4.26 % | | | | within 2 % at tt | unmet |
-| err_16m_20u | -4.26 % | -3.24 % | -15.8 % | -5.99 % | within 4 % | unmet |
-| err_16m_20u_mismatch | -6.92 to -2.04 % (10 samples) | | | | within 4 % | unmet |
-| err_16m_5u | -5.47 % | -6.57 % | -15.8 % | -2.48 % | within 6 % | unmet |
-| flat_24m_vs_4m | -4.00 % | -3.58 % | -28.8 % | -4.91 % | within 5 % | unmet |
-| ripple_4m | 0.43 % | 0.43 % | 1.28 % | 0.45 % | below 2 % | met |
-| settle_20us | -0.75 % | -0.53 % | -2.72 % | -0.93 % | within 2 % | unmet |
-| startup | -0.71 % | -0.44 % | -3.66 % | -0.90 % | within 2 % | unmet |
+| err_16m_20u_tt | -3.05 % | | | | within 2 % at tt | unmet |
+| err_16m_20u | -3.05 % | -1.61 % | -6.37 % | -2.30 % | within 4 % | unmet at ss_hot |
+| err_16m_20u_mismatch | -6.11 to -1.71 % (10 samples) | | | | within 4 % | unmet (2 samples) |
+| err_16m_5u | -3.22 % | -2.14 % | -10.15 % | +0.32 % | within 6 % | unmet at ss_hot |
+| flat_24m_vs_4m | -2.66 % | -2.50 % | -15.5 % | -3.27 % | within 5 % | unmet at ss_hot |
+| ripple_4m | 0.41 % | 0.42 % | 0.56 % | 0.41 % | below 2 % | met |
+| settle_20us | -0.23 % | -0.21 % | -1.00 % | -0.22 % | within 2 % | met |
+| startup | -0.30 % | -0.22 % | -0.99 % | -0.18 % | within 2 % | met |
 | loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
-| squarer_step | 7.81 % | 6.47 % | 5.27 % | 9.09 % | below 10 % | met |
-| test_ratio | 1.994 | 1.996 | 1.981 | 1.979 | 2.00 within 4 % | met |
-| test_ratio_mismatch | 1.966 to 2.032 (6 samples) | | | | 2.00 within 4 % | met |
-| idd_on | 232.6 uA | | | | below 250 uA at tt | met |
+| squarer_step | 8.37 % | 6.84 % | 6.14 % | 9.71 % | below 10 % | met |
+| test_ratio | 1.987 | 1.989 | 1.970 | 1.957 | 2.00 within 4 % | met |
+| test_ratio_mismatch | 1.935 to 2.029 (6 samples) | | | | 2.00 within 4 % | met |
+| idd_on | 243.2 uA | | | | below 250 uA at tt | met |
 | idd_off_85c | 2.2 nA | 1.4 nA | 1.4 nA | 4.3 nA | below 1 uA at 85 C | met |
-| model_agreement (model against extracted converter) | +2.60 % | +2.02 % | +15.3 % | +3.33 % | within 2 % | unmet |
+| model_agreement (model against extracted converter) | +1.47 % | +0.35 % | +3.64 % | -0.35 % | within 2 % | unmet at ss_hot |
 | seq_bench, seq_reset (RTL in Icarus, around the model) | 0 failures, 0 unknown outputs | | | | 0 | met |
 | seq_drc, seq_antenna (routed sequencer) | 0, 0 | | | | 0 | met |
 | seq_setup, seq_hold (routed, slow and fast Liberty, 5 % derate) | slow 147.9 and 0.375 ns, fast 149.1 and 0.155 ns | | | | 0 or more | met |
 | model_output_ratio (project, block runs of the model bench) | 15.97 | | | | 16 within 2 % | met |
-| err_16m_5u_mismatch (project) | -6.74 to -4.29 % (3 samples) | | | | within 6 % | unmet |
-| ripple_4m_chop1m_mismatch (project) | 1.34 to 1.48 % (3 samples) | | | | below 2 % | met |
-| crest3_tt (stretch) | -48.7 % | | | | within 5 % | printed |
-| kowtr_squarer sq_law (extracted, own configuration) | 5.23 % | 7.36 % | 1.98 % | 2.35 % | -0.1 to 9.4 % | met |
-| kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.007 | 15.996 | 15.978 | 16.011 | 16 within 1 % | met |
+| err_16m_5u_mismatch (project) | -4.83 to +1.83 % (3 samples) | | | | within 6 % | met |
+| ripple_4m_chop1m_mismatch (project) | 1.06 to 1.21 % (3 samples) | | | | below 2 % | met |
+| crest3_tt (stretch) | -32.8 % | | | | within 5 % | printed |
+| kowtr_squarer sq_law (extracted, own configuration) | 5.36 % | 7.34 % | 1.89 % | 2.69 % | -0.1 to 9.4 % | met |
+| kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.01 | 16.00 | 15.98 | 16.01 | 16 within 1 % | met |
 
 Both drawn blocks pass Magic and KLayout DRC and netgen LVS. The four planted
 faults are caught: the offset branch at os sized for one IB in the feedback
 mirror, the G copy one unit short (which moves the output ratio that the bench
 `gratio` reads from the model bench's block runs),
 a dummy gate on vf in the mirror's layout and an early flag in the sequencer.
-The model reads above the converter at every corner, because it has no term for
-the loop's chopped dynamics. `signoff/pending` lists every unmet row and open
+At ss_hot and 1.71 V the loop gates still pass the IB units' line at the 16 MHz X
+peaks, which is what the rows unmet there have in common. `signoff/pending` lists
+every unmet row and open
 part with its figure, its attempts and the reason, and CI prints it. Until it is
 empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) has the same figures with their limits, plots and known
@@ -128,11 +129,12 @@ time, numpy, pytest), and `make test` installs numpy and pytest itself where the
 are missing. The records and the datasheet's plots also need matplotlib, which
 their make targets install.
 
-The whole sign-off run of commit 9b5b501 took 161.3 CPU minutes (24.7 minutes on 8
+The whole sign-off run of commit a06dc9d took 279.0 CPU minutes (41.4 minutes on 8
 cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
 machine, and is listed in `signoff/pending` as ci_time. That run shared the
-machine with two other ngspice runs, and on this shared machine one deck has taken
-up to 15 % longer from one run to the next. `.ci/run` prints the figure of every run. The
+machine with two other single-thread ngspice runs; alone, one `rms16` run of that
+commit takes 172 CPU seconds against 151 for the design of commit 5e9867a, and the
+same deck took 263 seconds inside the shared run. `.ci/run` prints the figure of every run. The
 converter benches use KLU, a 3 ns step and windows no longer than their rows
 need, the ripple benches start with vf held at a replica's level and stop at 17
 and 20 us, and test mode runs at a 10 ns step.
