@@ -129,12 +129,12 @@ time, numpy, pytest), and `make test` installs numpy and pytest itself where the
 are missing. The records and the datasheet's plots also need matplotlib, which
 their make targets install.
 
-The whole sign-off run of commit a06dc9d took 279.0 CPU minutes (41.4 minutes on 8
-cores), over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core
-machine, and is listed in `signoff/pending` as ci_time. That run shared the
-machine with two other single-thread ngspice runs; alone, one `rms16` run of that
-commit takes 172 CPU seconds against 151 for the design of commit 5e9867a, and the
-same deck took 263 seconds inside the shared run. `.ci/run` prints the figure of every run. The
+The whole sign-off run of commit 39b00d5 (the design of commit a06dc9d) took
+224.3 CPU minutes (31.0 minutes on 8 cores, with nothing else on the machine),
+over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core machine, and
+is listed in `signoff/pending` as ci_time. The run of commit 9b5b501 took 161.3.
+One `rms16` run of commit a06dc9d alone takes 172 CPU seconds against 151 for the
+design of commit 5e9867a. `.ci/run` prints the figure of every run. The
 converter benches use KLU, a 3 ns step and windows no longer than their rows
 need, the ripple benches start with vf held at a replica's level and stop at 17
 and 20 us, and test mode runs at a 10 ns step.
