@@ -248,7 +248,7 @@ def build(path):
     short = ["iq"] + SERVO
     start = max(ring[2] for ring in rings) + 1.0
     columns = trunk_columns(["vff", "df", "vss"], start, pitch=2.0)
-    columns.update(trunk_columns(short, start + 6.0, pitch=TRUNK_PITCH))
+    columns.update(trunk_columns(short, max(columns.values()) + 2.0, pitch=TRUNK_PITCH))
     rest = [net for net in nets() if net not in columns]
     columns.update(trunk_columns(rest, max(columns.values()) + 2.0, pitch=2.0))
     local = {f"{net}_{boot}": -1.5 - index * 0.8 for boot in BOOTS for index, net in enumerate(LOCAL)}
