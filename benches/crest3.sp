@@ -8,11 +8,11 @@ ipos 0 nsig pulse(0 20u 0.3u 2n 2n 11.9n 250n)
 ineg 0 nsig pulse(0 -20u 0.425u 2n 2n 11.9n 250n)
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 23u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata crest3.txt i(vms) i(vmi) i(vmo)
+wrdata crest3.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

@@ -7,6 +7,13 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* STEP CONTROL
+* The clock generator's logic nodes hold a few fC, below ngspice's default charge
+* tolerance of 10 fC, so the step control did not follow their edges, and at a 3 ns
+* step (and at 1 ns with the input a quarter period later) the input rotation lost
+* its token at ff_hot. 0.1 fC brings those edges under control.
+.option chgtol=1e-16
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}

@@ -3,15 +3,15 @@ KOWTR output at 24 MHz against 4 MHz, 20 uA peak
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran 3n 23u
-wrdata flat24.txt i(vms) i(vmi) i(vmo)
+wrdata flat24.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 alterparam freq=4meg
 reset
 tran 3n 23u
-wrdata flat4.txt i(vms) i(vmi) i(vmo)
+wrdata flat4.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

@@ -5,11 +5,11 @@ KOWTR output ripple at 4 MHz, 20 uA peak, chop clock at 1 MHz
 .include $ROOT/benches/loop_start.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 20u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ripple4_1m.txt i(vms) i(vmi) i(vmo)
+wrdata ripple4_1m.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

@@ -3,11 +3,11 @@ KOWTR error at 16 MHz, 5 uA peak
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 23u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata rms16_5u.txt i(vms) i(vmi) i(vmo)
+wrdata rms16_5u.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

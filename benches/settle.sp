@@ -3,11 +3,11 @@ KOWTR settling after enable, 20 uA peak at 16 MHz
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 30u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata settle.txt i(vms) i(vmi) i(vmo)
+wrdata settle.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

@@ -3,11 +3,11 @@ KOWTR loop start-up, input 20 us after enable
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 50u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata startup.txt i(vms) i(vmi) i(vmo)
+wrdata startup.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

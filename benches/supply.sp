@@ -3,7 +3,8 @@ KOWTR supply current, enabled at 20 uA peak and powered down
 .include $ROOT/benches/fixture.inc
 
 * The enabled current is a row at 27 C and the power-down current a row at 85 C,
-* so each run takes only the part that its temperature needs.
+* so each run takes only the part that its temperature needs. It writes no waveform,
+* so unlike the other converter benches it has no check of the input rotation.
 .control
 save i(vdd)
 if $temp < 50

@@ -61,11 +61,11 @@ xdut vdd 0 iin iout ibias en chop_clk test_en b0 b1 pol kowtr
 * ratio moved from 1.99343 to 1.99329 at tt on the schematics, for 56 % of the CPU time.
 
 .control
-save i(vmi) i(vmo) v(test_en)
+save i(vmi) i(vmo) v(test_en) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 10n 42.5u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata testmode.txt i(vmi) i(vmo) v(test_en)
+wrdata testmode.txt i(vmi) i(vmo) v(test_en) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

@@ -68,11 +68,14 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Input
-     - 4 to 24 MHz, 5 to 20 uA peak, crest factor up to 2 (sqrt(2 r) with r = 2)
+     - 4 to 24 MHz, 5 to 20 uA peak, sine. The error rows hold for sine inputs,
+       and a pulse train of crest factor 2 reads more than 4 % low on transistors
    * - Source
      - the oscillator's replica output, modelled as 1 Mohm with 0.1 pF
    * - Chop clock
-     - 1 to 2 MHz
+     - 1 to 2 MHz. The figures hold at the benches' one phase of chop_clk against
+       the input, and the error moves with that phase. err_16m_20u and
+       err_16m_5u fail at tt at other phases
    * - Reference
      - 10 uA into ibias
    * - Load
@@ -165,7 +168,13 @@ converter rows simulate the squarer and the feedback mirror from their extracted
 layouts and every other leaf from its schematic with estimated wire loads. The
 model rows compare the model, fitted at each corner, with one converter run of
 that corner. The block rows come from the blocks' own configurations
-(extracted).
+(extracted). Every converter bench keeps chop_clk at exactly 2 MHz with its edges
+at one phase of the input, so the figures hold at that phase only (known limits).
+
+In this run ``rms16`` at ff_hot lost the input rotation's token for 250 ns at
+11.9 us, so its -2.304 % is withdrawn and err_16m_20u fails at ff_hot (-4.58 %
+with the token kept). The model bench's converter run at ff_hot is the same deck,
+so model_agreement is not shown there.
 
 .. include:: results.rst
 
@@ -285,12 +294,13 @@ converter with the squarer and the feedback mirror extracted).
      - 7.88 us
    * - ff_hot
      - -2.60 %
-     - -2.30 %
-     - -0.35 %
+     - withdrawn
+     - not shown
      - 16.00
      - 7.56 us
 
-The agreement row is met at tt, ss_cold and ff_hot. At ss_hot the converter still
+The agreement row is met at tt and ss_cold. At ff_hot the converter run lost its
+rotation token, so the agreement there is not shown. At ss_hot the converter still
 loses about 3.4 points more than the model, because the loop gates pass the IB
 units' line at the 16 MHz X peaks there (known limits), for which the model has
 no term. The row stands in ``signoff/pending`` with its attempts.
@@ -370,9 +380,25 @@ Known limits
   16 MHz X peaks. The gate level hold keeps them at 1.201 V at DC (``make
   sqlaw``), but in the converter they peak at 1.35 V against the 1.31 V at which
   a unit keeps its current within 1 %. The error rows read -6.4 % (16 MHz,
-  20 uA), -10.1 % (16 MHz, 5 uA) and -15.5 % (24 against 4 MHz) there, and met
-  at the other three corners. The hold of sa and sb at their midpoint that
+  20 uA), -10.1 % (16 MHz, 5 uA) and -15.5 % (24 against 4 MHz) there. The hold of sa and sb at their midpoint that
   revision 4 plans is not in the design (design failure notes).
+- err_16m_20u also fails at ff_hot (-4.58 % with the rotation token kept) and at
+  1.71 V and 85 C with typical (-5.29 %) and fast (-4.97 %) transistors. These
+  and the figures of the next two items are single runs of the converter decks
+  outside sign-off on the design of commit 63e6018, with the squarer and the
+  feedback mirror extracted.
+- The error moves with the phase of chop_clk against the input. With the 16 MHz,
+  20 uA input delayed by a quarter, a half and three quarters of its period the
+  error reads -4.08, -4.53 and -3.75 % at tt (-3.03 % at the benches' phase), and
+  -6.07, -5.98 and -5.25 % at ff_hot. At 5 uA and tt eight phases an eighth of a
+  period apart read -2.71 to -7.15 %. err_16m_20u and err_16m_5u therefore fail
+  at tt at some phases.
+- The error rows hold for sine inputs. 4 MHz pulse trains of 20 uA peak and
+  crest factor 2, the loop's own limit sqrt(2 r), read -7.08 % at tt (alternating
+  pulses T/8 wide at half height) and -7.87 % at tt, -8.44 % at ff_hot and
+  -10.81 % at ss_hot (a one-sided train, +20 uA for a fifth of the period and
+  -5 uA for the rest), each the mean over 34 to 40 us. The model's -0.49 % at
+  crest factor 2 in the records is the model's alone.
 - Beyond the crest-factor limit the input clips, and the overload copy of its
   pin clamp raises IB until I0 carries the peak, so a pulse train of crest
   factor 3 reads -32.8 % at tt (-48.7 % before), low but not collapsed.
@@ -391,14 +417,16 @@ Known limits
 - The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 % in the
   squarer before the gate level hold, and 2.78 % at 20 uA at ss_hot with it; one
   Ic does not cover cold and hot corners alike.
-- The model agrees with the converter within 1.5 % at tt, ss_cold and ff_hot.
-  At ss_hot it reads 3.6 % above the converter, because it has no term for the
+- The model agrees with the converter within 1.5 % at tt and ss_cold, and is
+  not compared at ff_hot, where the sign-off run lost its rotation token. At ss_hot it reads 3.6 % above the converter, because it has no term for the
   IB units leaving saturation at the X peaks.
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the output ratio
   alone, which the bench ``gratio`` reads from the model bench's block runs.
-- The benches need a 3 ns step. At 4 ns with ngspice's default truncation-error
-  tolerance the rotation divider gained a second token at tt and rms16 read
-  +25.6 % (commit 9b5b501's design), while at 4 ns with trtol 1 it read -4.25 %.
+- The converter benches need a 3 ns step and a charge tolerance of 0.1 fC. With
+  ngspice's default of 10 fC the step control does not follow the clock
+  generator's logic nodes, and the input rotation lost its token at ff_hot at
+  3 ns and at 1 ns. Each converter bench's measurement therefore refuses a run
+  without exactly one token.
 
 Pending rows
 ------------

@@ -259,7 +259,7 @@ Review of revision 3 as built
 
 Finding 27 comes from the sign-off run of commit 535a459 and from kit figures,
 and findings 28 to 32 from one more reading of revision 4 of the plan, which took
-them all in. ``make sqlaw`` now feeds the loop from the real feedback mirror and
+them all in. Finding 33 comes from a check of that sign-off run's waveforms. ``make sqlaw`` now feeds the loop from the real feedback mirror and
 a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
 5 and 20 uA points.
 
@@ -352,6 +352,12 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
        The same bench at a 1 MHz chop clock without mismatch reads 0.61 % (tt),
        0.61 % (ss_cold), 1.86 % (ss_hot) and 0.67 % (ff_hot), single runs
        outside sign-off.
+   * - 33
+     - At a 3 ns step ``rms16`` at ff_hot lost the rotation token for 250 ns and
+       read -2.30 % against -4.58 % with the token kept.
+     - hides a failing row
+     - A 0.1 fC charge tolerance, and every converter measurement refuses a run without one token.
+     - ``err_16m_20u``, ``model_agreement`` and every converter row.
 
 The lesser point on the 2*I0 return holds: its output conductance moves it by
 0.8 to 1.2 % of X between the X peaks (``make sqlaw`` at ss_hot and ss_cold),

@@ -573,3 +573,24 @@ l=3 at 15.6 uA) moving by 0.45 to 0.97 % of its 62 uA between the X peaks, 0.8 t
 row. Its output conductance is about 5 uS, so 0.16 V of sb swing moves it by
 0.8 uA. It costs about 2 points of the law at the 20 uA point and is not cascoded
 yet.
+
+Rotation token lost at a 3 ns step
+----------------------------------
+
+``rms16`` at ff_hot read -2.30 % in the sign-off run of commit a06dc9d. At the
+chop_clk edge at 11.876 us r2 fell and no unit took the diode role until the next
+edge, 250 ns later. For that time the input mirror had no diode, the pin fell to
+0 V, sb rose to 0.83 V, the overload copy of the pin clamp pulled vf down, and iout
+jumped from 13.2 to 18.0 uA. It was still 2.4 % above its final value in the
+20 to 23 us window. Copies of the same deck at ff_hot kept one token at a 1 ns
+maximum step (-4.63 %), at 2 ns (-4.64 %), with reltol=1e-4 (-4.58 %) and with
+trtol 1 (-4.57 %), for 2.4, 1.6, 2.8 and 2.5 times the CPU time of 3 ns. With the
+input delayed by a quarter of its period, though, the 1 ns run lost the token at
+5.876 us as well. The clock generator's logic nodes hold a few fC, below
+ngspice's default charge tolerance of 10 fC, so the step control never saw their
+edges. With chgtol at 0.1 fC and the 3 ns step both phases kept one token and read
+-4.58 and -6.07 %, against -6.08 % at a 0.5 ns step, for about the CPU time of
+1 ns. The converter fixture now sets that tolerance, and each converter bench's
+measurement refuses a run in which the three select lines did not keep exactly one
+high for longer than 100 ns. Test mode at 10 ns kept one token at ff_hot (ratio
+1.9569).

@@ -7,11 +7,11 @@ KOWTR converter on the model's agreement input, 16 MHz, 20 uA peak
 .include $ROOT/benches/fixture.inc
 
 .control
-save i(vms) i(vmi) i(vmo)
+save i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 tran 3n 23u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata conv16.txt i(vms) i(vmi) i(vmo)
+wrdata conv16.txt i(vms) i(vmi) i(vmo) v(xdut.r0) v(xdut.r1) v(xdut.r2)
 .endc
 .end

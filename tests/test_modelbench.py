@@ -151,12 +151,23 @@ echo "err_pct = -0.298"
 """
 
 
-def converter_output(path):
+def converter_output(path, lost=None):
+    # The rotation passes its token every 3 us. lost = (start, end) clears it.
     time = np.linspace(0, 23e-6, 14721)
     source = PEAK * np.sin(2 * np.pi * time / PERIOD)
     output = np.full(time.size, CONVERTER_OUT)
-    data = np.column_stack([time, source, time, source, time, output])
-    np.savetxt(path, data, fmt="%.12e", header="time i(vms) time i(vmi) time i(vmo)", comments="")
+    state = np.floor(time / 3e-6).astype(int) % 3
+    lines = [np.where(state == unit, 1.8, 0.0) for unit in range(3)]
+    if lost:
+        inside = (time >= lost[0]) & (time < lost[1])
+        for line in lines:
+            line[inside] = 0.0
+    columns = [time, source, time, source, time, output]
+    for line in lines:
+        columns += [time, line]
+    data = np.column_stack(columns)
+    header = "time i(vms) time i(vmi) time i(vmo) time v(xdut.r0) time v(xdut.r1) time v(xdut.r2)"
+    np.savetxt(path, data, fmt="%.12e", header=header, comments="")
 
 
 @pytest.fixture
@@ -218,6 +229,14 @@ def test_whole_bench(bench, tmp_path):
     assert figures["law_gain_pct"] == pytest.approx(20, abs=0.01)
     assert figures["law_excess_ua"] == pytest.approx(0.15, abs=1e-4)
     assert (tmp_path / "work" / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+def test_converter_rotation_lost(bench, tmp_path):
+    converter_output(bench / "conv16.txt", lost=(11.8e-6, 12.1e-6))
+    message = fails()
+    assert "rmserr.py error" in message and "stopped with exit code 1" in message
+    log = (tmp_path / "work" / "conv16_error.log").read_text()
+    assert "the input rotation held 0 select lines high for" in log and "from 11.80" in log
 
 
 def test_block_run_fails(bench):

@@ -341,6 +341,101 @@ def test_compare_missing_reference(tmp_path):
     assert "cannot read" in message
 
 
+# INPUT ROTATION
+
+ROTATION = ["v(r0)", "v(r1)", "v(r2)"]
+STATE = 1e-6  # one rotation state, short against the real 3 us
+
+
+def rotation_file(tmp_path, name="rot.txt", fault=None, handover=1.5e-9, stop=12e-6):
+    # Three select lines pass one token on every STATE, with a short gap at each
+    # handover. fault = (kind, start, length) clears the token or adds a second one.
+    marks = [index * STATE + offset for index in range(13) for offset in (0, handover)]
+    if fault:
+        marks += [fault[1], fault[1] + fault[2]]
+    time = grid(stop, 24000, marks)
+    state = np.floor(time / STATE).astype(int)
+    gap = (time - state * STATE) < handover
+    lines = np.zeros((time.size, 3))
+    lines[np.arange(time.size), state % 3] = 1.8
+    lines[gap & (state > 0)] = 0.0
+    if fault:
+        kind, start, length = fault
+        inside = (time >= start) & (time < start + length)
+        if kind == "lost":
+            lines[inside] = 0.0
+        else:
+            lines[inside, (state[inside] + 1) % 3] = 1.8
+    output = np.full(time.size, 10e-6) * (1 + 0.02 * np.sin(2 * np.pi * time / PERIOD))
+    columns = {"i(viout)": output, **{name: lines[:, index] for index, name in enumerate(ROTATION)}}
+    return write(tmp_path / name, time, columns)
+
+
+def ripple_with_rotation(path, *extra):
+    return call("ripple", path, "--out", "i(viout)", "--period", PERIOD, "--end", 12e-6, "--span", 2e-6,
+                "--rotation", *ROTATION, *extra)
+
+
+def test_rotation_one_token_passes(tmp_path):
+    code, stdout, stderr = ripple_with_rotation(rotation_file(tmp_path))
+    assert code == 0, stderr
+    assert parse(stdout)["mean_out_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind, count", [("lost", 0), ("extra", 2)])
+@pytest.mark.parametrize("start, length", [(5.3e-6, 250e-9), (2.1e-6, 800e-9)])
+def test_rotation_fault_fails(tmp_path, kind, count, start, length):
+    path = rotation_file(tmp_path, fault=(kind, start, length))
+    code, stdout, stderr = ripple_with_rotation(path)
+    assert code != 0 and stdout == ""
+    assert f"held {count} select lines high for {length * 1e9:.0f} ns" in stderr
+    assert f"from {start * 1e6:.4f} us" in stderr
+
+
+def test_rotation_gap_limit(tmp_path):
+    just_under = rotation_file(tmp_path, "under.txt", handover=0.9 * rmserr.ROTATION_GAP)
+    just_over = rotation_file(tmp_path, "over.txt", handover=1.1 * rmserr.ROTATION_GAP)
+    assert ripple_with_rotation(just_under)[0] == 0
+    assert ripple_with_rotation(just_over)[0] != 0
+
+
+def test_rotation_fault_at_the_end_fails(tmp_path):
+    path = rotation_file(tmp_path, fault=("lost", 11.8e-6, 1e-6))
+    assert ripple_with_rotation(path)[0] != 0
+
+
+def test_rotation_checks_both_compare_files(tmp_path):
+    good = rotation_file(tmp_path, "good.txt")
+    bad = rotation_file(tmp_path, "bad.txt", fault=("lost", 5.3e-6, 250e-9))
+    window = ("--out", "i(viout)", "--period", PERIOD, "--end", 12e-6, "--span", 2e-6, "--rotation", *ROTATION)
+    assert call("compare", good, "--against", good, *window)[0] == 0
+    for first, second in ((good, bad), (bad, good)):
+        message = fails("compare", first, "--against", second, *window)
+        assert "bad.txt" in message
+
+
+def test_rotation_missing_column(tmp_path):
+    time = grid(12e-6, 1200)
+    path = write(tmp_path / "out.txt", time, {"i(viout)": np.full(time.size, 1e-6)})
+    message = fails("ripple", path, "--out", "i(viout)", "--period", PERIOD, "--end", 12e-6, "--span", 2e-6,
+                    "--rotation", *ROTATION)
+    assert "no column 'v(r0)'" in message
+
+
+def test_rotation_lines_never_rise(tmp_path):
+    time = grid(12e-6, 1200)
+    columns = {"i(viout)": np.full(time.size, 1e-6), **{name: np.zeros(time.size) for name in ROTATION}}
+    message = fails("ripple", write(tmp_path / "out.txt", time, columns), "--out", "i(viout)",
+                    "--period", PERIOD, "--end", 12e-6, "--span", 2e-6, "--rotation", *ROTATION)
+    assert "never rise" in message
+
+
+def test_rotation_repeated_column(tmp_path):
+    message = fails("ripple", rotation_file(tmp_path), "--out", "i(viout)", "--period", PERIOD, "--end", 12e-6,
+                    "--span", 2e-6, "--rotation", "v(r0)", "v(r0)", "v(r2)")
+    assert "three different columns" in message
+
+
 # OVERSHOOT
 
 STEP = 2e-6

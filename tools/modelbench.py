@@ -14,6 +14,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 STOP_NS = 23000
 WINDOW_NS = 3000
 WINDOW = ["--period", "62.5n", f"{WINDOW_NS}n", "--end", f"{STOP_NS}n", "--span", f"{WINDOW_NS}n"]
+ROTATION = ["--rotation", "v(xdut.r0)", "v(xdut.r1)", "v(xdut.r2)"]
 
 
 class BenchError(Exception):
@@ -105,7 +106,7 @@ def main(argv=None):
         ngspice("model/conv16.sp", "conv16", work, environment)
         measured = figures_of(run([sys.executable, str(ROOT / "tools" / "rmserr.py"), "error",
                                    str(work / "conv16.txt"), "--in", "i(vms)", "--pin", "i(vmi)",
-                                   "--out", "i(vmo)", *WINDOW], work / "conv16_error.log", work),
+                                   "--out", "i(vmo)", *WINDOW, *ROTATION], work / "conv16_error.log", work),
                               "the converter's error")
         transistor_ua = measured.get("mean_out_ua")
         if not transistor_ua or transistor_ua <= 0:

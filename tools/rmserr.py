@@ -11,6 +11,10 @@ GRID_STEPS = 50  # smoothing grid points per window
 MAX_MULTIPLES = 1_000_000
 MAX_GRID = 1_000_000
 MICRO = 1e6
+# Longest time the input rotation may spend with no select line or two high. A
+# handover takes about 1.5 ns, a lost or extra token lasts at least half a chop_clk
+# period (250 ns at 2 MHz).
+ROTATION_GAP = 100e-9
 
 
 class MeasureError(Exception):
@@ -147,6 +151,30 @@ def nonzero(value, what):
     if value == 0:
         raise MeasureError(f"{what} is zero over the window")
     return value
+
+
+# INPUT ROTATION
+# A run whose rotation lost its token, or gained a second one, reads the integration
+# error of that run and not the converter, so it gives no figure.
+
+def check_rotation(path, names):
+    if len(set(names)) != len(names):
+        raise MeasureError("the rotation columns must be three different columns")
+    time, columns = load(path, names)
+    levels = np.column_stack([columns[name] for name in names])
+    top = levels.max()
+    if not top > 0:
+        raise MeasureError(f"{path}: the rotation select lines never rise")
+    count = (levels > top / 2).sum(axis=1)
+    wrong = count != 1
+    starts = np.flatnonzero(wrong & ~np.concatenate(([False], wrong[:-1])))
+    for start in starts:
+        rest = np.flatnonzero(~wrong[start:])
+        end = time[start + rest[0]] if rest.size else time[-1]
+        if end - time[start] > ROTATION_GAP:
+            raise MeasureError(
+                f"{path}: the input rotation held {count[start]} select lines high for "
+                f"{(end - time[start]) * 1e9:.0f} ns from {time[start] * MICRO:.4f} us, so the run does not read the converter")
 
 
 # MEASUREMENTS
@@ -296,6 +324,8 @@ def build_parser():
     common.add_argument("file")
     common.add_argument("--out", dest="output", required=True, metavar="COL")
     common.add_argument("--prefix", type=word)
+    common.add_argument("--rotation", nargs=3, metavar="COL",
+                        help="the input rotation's select lines, which must keep one token through the run")
 
     windowed = Parser(add_help=False)
     windowed.add_argument("--period", type=number, nargs="+", action="extend", required=True)
@@ -340,6 +370,9 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
+        if args.rotation:
+            for path in [args.file] + ([args.against] if getattr(args, "against", None) else []):
+                check_rotation(path, args.rotation)
         figures = args.measure(args)
     except MeasureError as error:
         print(f"rmserr: {error}", file=sys.stderr)

@@ -31,12 +31,15 @@ and every converter bench simulates both from their extraction.
 
 Figures come from one whole `signoff run`, the CI run of commit a06dc9d. The
 squarer and the feedback mirror are simulated from their extracted layouts, and
-every other leaf from its schematic with estimated wire loads.
+every other leaf from its schematic with estimated wire loads. Every converter
+bench keeps chop_clk at exactly 2 MHz with its edges at one phase of the input,
+as a chop clock divided from the crystal would. The error moves with that phase,
+so the figures hold for the benches' phase only (see below).
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | err_16m_20u_tt | -3.05 % | | | | within 2 % at tt | unmet |
-| err_16m_20u | -3.05 % | -1.61 % | -6.37 % | -2.30 % | within 4 % | unmet at ss_hot |
+| err_16m_20u | -3.05 % | -1.61 % | -6.37 % | fails, see below | within 4 % | unmet at ss_hot and ff_hot |
 | err_16m_20u_mismatch | -6.11 to -1.71 % (10 samples) | | | | within 4 % | unmet (2 samples) |
 | err_16m_5u | -3.22 % | -2.14 % | -10.15 % | +0.32 % | within 6 % | unmet at ss_hot |
 | flat_24m_vs_4m | -2.66 % | -2.50 % | -15.5 % | -3.27 % | within 5 % | unmet at ss_hot |
@@ -49,7 +52,7 @@ every other leaf from its schematic with estimated wire loads.
 | test_ratio_mismatch | 1.935 to 2.029 (6 samples) | | | | 2.00 within 4 % | met |
 | idd_on | 243.2 uA | | | | below 250 uA at tt | met |
 | idd_off_85c | 2.2 nA | 1.4 nA | 1.4 nA | 4.3 nA | below 1 uA at 85 C | met |
-| model_agreement (model against extracted converter) | +1.47 % | +0.35 % | +3.64 % | -0.35 % | within 2 % | unmet at ss_hot |
+| model_agreement (model against extracted converter) | +1.47 % | +0.35 % | +3.64 % | not shown | within 2 % | unmet at ss_hot, not shown at ff_hot |
 | seq_bench, seq_reset (RTL in Icarus, around the model) | 0 failures, 0 unknown outputs | | | | 0 | met |
 | seq_drc, seq_antenna (routed sequencer) | 0, 0 | | | | 0 | met |
 | seq_setup, seq_hold (routed, slow and fast Liberty, 5 % derate) | slow 147.9 and 0.375 ns, fast 149.1 and 0.155 ns | | | | 0 or more | met |
@@ -66,7 +69,32 @@ mirror, the G copy one unit short (which moves the output ratio that the bench
 `gratio` reads from the model bench's block runs),
 a dummy gate on vf in the mirror's layout and an early flag in the sequencer.
 At ss_hot and 1.71 V the loop gates still pass the IB units' line at the 16 MHz X
-peaks, which is what the rows unmet there have in common. `signoff/pending` lists
+peaks, which is what the rows unmet there have in common.
+
+These cases fail beyond the table:
+
+- err_16m_20u fails at ff_hot. The run of commit a06dc9d lost the input
+  rotation's token for 250 ns at 11.9 us and read -2.30 %, which is withdrawn.
+  The same deck with the token kept reads -4.58 %. The model bench's converter
+  run is the same deck, so model_agreement is not shown at ff_hot.
+- With chop_clk at exactly 2 MHz and the 16 MHz, 20 uA input delayed by a quarter,
+  a half and three quarters of its period against the benches' phase, the error
+  reads -3.03 (the benches' phase), -4.08, -4.53 and -3.75 % at tt, and -4.58,
+  -6.07, -5.98 and -5.25 % at ff_hot. At 5 uA and tt eight phases an eighth of a
+  period apart read from -2.71 to -7.15 %. So err_16m_20u and err_16m_5u fail at
+  tt at some phases.
+- err_16m_20u reads -5.29 % at 1.71 V and 85 C with typical transistors and
+  -4.97 % with fast ones.
+- The error rows hold for sine inputs. 4 MHz pulse trains of 20 uA peak and
+  crest factor 2 read -7.08 % at tt (alternating pulses T/8 wide at half height)
+  and -7.87 % at tt, -8.44 % at ff_hot and -10.81 % at ss_hot (a one-sided train,
+  +20 uA for a fifth of the period and -5 uA for the rest), each the mean over
+  34 to 40 us.
+
+These figures are single runs of the converter decks outside sign-off on the
+design of commit 63e6018, with the squarer and the feedback mirror extracted and
+one rotation token throughout, at a 1 ns step or with the fixture's charge
+tolerance. `signoff/pending` lists
 every unmet row and open
 part with its figure, its attempts and the reason, and CI prints it. Until it is
 empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet
@@ -135,9 +163,13 @@ over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core machine, an
 is listed in `signoff/pending` as ci_time. The run of commit 9b5b501 took 161.3.
 One `rms16` run of commit a06dc9d alone takes 172 CPU seconds against 151 for the
 design of commit 5e9867a. `.ci/run` prints the figure of every run. The
-converter benches use KLU, a 3 ns step and windows no longer than their rows
-need, the ripple benches start with vf held at a replica's level and stop at 17
-and 20 us, and test mode runs at a 10 ns step.
+converter benches use KLU, a 3 ns step with a charge tolerance of 0.1 fC and
+windows no longer than their rows need, the ripple benches start with vf held at
+a replica's level and stop at 17 and 20 us, and test mode runs at a 10 ns step.
+With ngspice's default charge tolerance the input rotation lost its token at
+ff_hot, so each converter bench's measurement refuses a run in which the rotation
+did not keep exactly one select line high (the supply bench, which writes no
+waveform, has no such check).
 
 ## Layout of the repository
 
