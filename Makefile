@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := kowtr_fbmirror kowtr_squarer
-BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle startup step sqstep testmode supply crest3
+BENCHES := model rms16 rms16_5u flat ripple4 ripple4_1m settle settle24 startup step sqstep testmode supply crest3
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 SEED    ?= 0
 

@@ -119,10 +119,11 @@ cascode's source gout hold it through each pair exchange of the mirror.
 When en is low, vf is pulled to vdd, every mirror line goes to its off rail, the
 squarer's isq and sink gates are clamped, and an nfet returns the oscillator's
 signal at the pin to ground. While the pin current passes I0 the class-A input
-clips and its pin clamp conducts; a copy of the clamp then pulls vf down, which
-raises IB and I0 until the clipping ends, so a large signal that meets the loop
-at its floor does not hold it in the squarer's overload. After enable a floor detector pulls vf down with
-15 uA while IF is below about 40 nA, which precharges the filter. With no input
+clips and its pin clamp conducts; a copy of the clamp with 9.5 times its W/L
+then pulls vf down, which raises IB and I0 until the clipping ends, so a large
+signal that meets the loop at its floor does not hold it in the squarer's
+overload. After enable a floor detector pulls vf down with 15 uA while IF is
+below about 40 nA, which precharges the filter. With no input
 a linear floor in the filter mirrors any shortfall of IF below about 0.15 uA
 into the fold, so IF rests there and the fold stays biased for the next signal.
 

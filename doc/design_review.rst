@@ -259,7 +259,8 @@ Review of revision 3 as built
 
 Finding 27 comes from the sign-off run of commit 535a459 and from kit figures,
 and findings 28 to 32 from one more reading of revision 4 of the plan, which took
-them all in. Finding 33 comes from a check of that sign-off run's waveforms. ``make sqlaw`` now feeds the loop from the real feedback mirror and
+them all in. Finding 33 comes from a check of that sign-off run's waveforms, and finding 34
+from a settling run at 24 MHz. ``make sqlaw`` now feeds the loop from the real feedback mirror and
 a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
 5 and 20 uA points.
 
@@ -358,6 +359,12 @@ a copy of the input's 2*I0 return, and prints the headroom at the X peaks of the
      - hides a failing row
      - A 0.1 fC charge tolerance, and every converter measurement refuses a run without one token.
      - ``err_16m_20u``, ``model_agreement`` and every converter row.
+   * - 34
+     - Row 4 at 24 MHz: at ss_hot the loop climbs from the floor on a short isq
+       and reads -5.44 % 20 us after enable.
+     - breaks settle_20us
+     - Clamp shrunk to W/L 0.1, so the boost copies it 9.5 times.
+     - ``settle_20us_24m``.
 
 The lesser point on the 2*I0 return holds: its output conductance moves it by
 0.8 to 1.2 % of X between the X peaks (``make sqlaw`` at ss_hot and ss_cold),

@@ -594,3 +594,24 @@ edges. With chgtol at 0.1 fC and the 3 ns step both phases kept one token and re
 measurement refuses a run in which the three select lines did not keep exactly one
 high for longer than 100 ns. Test mode at 10 ns kept one token at ff_hot (ratio
 1.9569).
+
+Slow climb after enable at 24 MHz
+---------------------------------
+
+With a 24 MHz, 20 uA input the ``settle`` deck read -5.44 % at ss_hot at a 3 ns
+step and -4.86 % at 1 ns, against -0.23 % at tt and -0.55 % at ss_hot at 16 MHz.
+The preset and the overload copy of the pin clamp brought the output to 5.3 uA by
+3 us, and from there it climbed almost linearly to its 12.0 uA. A meter on iq
+showed why: at ss_hot and 24 MHz the loop gates pass the IB units' line, so isq/8
+stays at 0.7 to 0.9 uA while IB climbs and only about 0.3 uA is left to charge vf.
+The copy had twice the clamp's W/L, so it lifted IB only slowly while the input
+clipped. At 1 ns a copy of W/L 4 reached 11.6 uA by 3 us and read -0.16 %, but it
+also conducts at the settled signal peaks and moved the final output by +1.8 %,
+so it was not kept. The clamp was made smaller instead, which raises the copy's
+gain over it without widening the copy. At 1 ns the clamp at w=0.42 l=2 (4.8
+times) read -2.13 % and at w=0.42 l=4 (9.5 times) -1.42 %. IB now reaches 8 uA by
+3 us, where the clipping ends, and the loop covers the rest. With the converter
+benches' settings the kept clamp reads -1.32 % at ss_hot and -0.13 % at ss_cold,
+``startup`` at ss_hot -0.82 %, ``rms16`` at tt -2.92 % against -2.99 % with the
+old clamp, and ``rms16_5u`` at ff_hot +0.46 % against +0.41 %. The shortfall of
+isq at 24 MHz itself stays, as flat_24m_vs_4m shows.

@@ -10,7 +10,7 @@ xcgoff vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 
 * pin clamp
 * Takes the input current while I0 is still small after enable.
-xclamp iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the normal pin level
+xclamp iin iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.1, so the boost below copies it about tenfold
 xpdn iin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns both halves of the signal to ground in power-down
 
 * overload boost
@@ -19,8 +19,10 @@ xpdn iin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * the floor grows out of overload only slowly, and at ss_hot it had not settled after
 * 20 us. A copy of the clamp pulls vf down while the input clips, which raises IB and I0
 * until the clipping ends. It is off whenever I0 carries the peak, as in every settled
-* reading of the specification's rows.
-xboost vf iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the clamp's W/L, 9 fF on the pin
+* reading of the specification's rows. The gain over the clamp is set by the clamp's
+* size, not the boost's, because a wider boost also conducts at the settled signal
+* peaks and moves the output (+1.8 % at 24 MHz, ss_hot, at W/L 4).
+xboost vf iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9.5 times the clamp's W/L, 9 fF on the pin
 
 * MIRROR UNITS
 * Unit k is the diode while rk is high and copies into sb while rkb is high. The
