@@ -172,11 +172,6 @@ that corner. The block rows come from the blocks' own configurations
 (extracted). Every converter bench keeps chop_clk at exactly 2 MHz with its edges
 at one phase of the input, so the figures hold at that phase only (known limits).
 
-In this run ``rms16`` at ff_hot lost the input rotation's token for 250 ns at
-11.9 us, so its -2.304 % is withdrawn and err_16m_20u fails at ff_hot (-4.58 %
-with the token kept). The model bench's converter run at ff_hot is the same deck,
-so model_agreement is not shown there.
-
 .. include:: results.rst
 
 The block figures below come from the block benches (``make NAME CORNER=...``,
@@ -263,7 +258,7 @@ The bench then runs the model in Icarus and the converter in ngspice on the same
 16 MHz, 20 uA peak sine, and prints the model's agreement with the transistors
 (row model_agreement) and the fitted parameters.
 
-The sign-off run of commit a06dc9d gave the figures below (model against the
+The sign-off run of commit e93ebd5 gave the figures below (model against the
 converter with the squarer and the feedback mirror extracted).
 
 .. list-table::
@@ -277,34 +272,34 @@ converter with the squarer and the feedback mirror extracted).
      - Fitted tau
    * - tt
      - -1.58 %
-     - -3.05 %
-     - +1.47 %
+     - -2.92 %
+     - +1.37 %
      - 15.97
      - 7.19 us
    * - ss_cold
-     - -1.22 %
-     - -1.61 %
-     - +0.35 %
-     - 15.96
+     - -1.19 %
+     - -1.56 %
+     - +0.37 %
+     - 15.97
      - 6.65 us
    * - ss_hot
-     - -2.92 %
-     - -6.37 %
-     - +3.64 %
+     - -2.91 %
+     - -6.11 %
+     - +3.36 %
      - 16.00
      - 7.88 us
    * - ff_hot
-     - -2.60 %
-     - withdrawn
-     - not shown
+     - -2.58 %
+     - -4.47 %
+     - +1.99 %
      - 16.00
      - 7.56 us
 
-The agreement row is met at tt and ss_cold. At ff_hot the converter run lost its
-rotation token, so the agreement there is not shown. At ss_hot the converter still
-loses about 3.4 points more than the model, because the loop gates pass the IB
-units' line at the 16 MHz X peaks there (known limits), for which the model has
-no term. The row stands in ``signoff/pending`` with its attempts.
+The agreement row is met at tt, ss_cold and ff_hot, at ff_hot by 0.01 point. At
+ss_hot the converter still loses about 3.2 points more than the model, because
+the loop gates pass the IB units' line at the 16 MHz X peaks there (known
+limits), for which the model has no term. The row stands in ``signoff/pending``
+with its attempts.
 
 The records below come from the model fitted at tt (``make model-records``,
 tables in the model records note). They are optimistic by the model's
@@ -353,7 +348,7 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd
      - 0.155 ns
      - 0 or more
 
-These are the flow's own figures from the sign-off run of commit a06dc9d (routed
+These are the flow's own figures from the sign-off run of commit e93ebd5 (routed
 layout with its extracted parasitics, read by OpenSTA one corner at a time). The
 testbench around the model read no failure and no unknown output.
 
@@ -377,35 +372,36 @@ mirror extracted.
 Known limits
 ------------
 
-- At ss_hot and 1.71 V the loop gates still pass the IB units' line at the
-  16 MHz X peaks. The gate level hold keeps them at 1.201 V at DC (``make
-  sqlaw``), but in the converter they peak at 1.35 V against the 1.31 V at which
-  a unit keeps its current within 1 %. The error rows read -6.4 % (16 MHz,
-  20 uA), -10.1 % (16 MHz, 5 uA) and -15.5 % (24 against 4 MHz) there. The hold of sa and sb at their midpoint that
-  revision 4 plans is not in the design (design failure notes).
-- err_16m_20u also fails at ff_hot (-4.58 % with the rotation token kept) and at
-  1.71 V and 85 C with typical (-5.29 %) and fast (-4.97 %) transistors. These
-  and the figures of the next two items are single runs of the converter decks
-  outside sign-off on the design of commit 63e6018, with the squarer and the
-  feedback mirror extracted.
+- At ss_hot and 1.71 V the loop gates still pass the IB units' line at the 16
+  MHz X peaks. The gate level hold keeps them at 1.201 V at DC (``make
+  sqlaw``), but in the converter they peak at 1.35 V against the 1.31 V at
+  which a unit keeps its current within 1 %. The error rows read -6.1 % (16
+  MHz, 20 uA), -9.4 % (16 MHz, 5 uA) and -13.2 % (24 against 4 MHz) there. The
+  hold of sa and sb at their midpoint that revision 4 plans is not in the
+  design (design failure notes).
+- err_16m_20u also fails at ff_hot (-4.47 %), and at 1.71 V and 85 C with
+  typical (-5.11 %) and fast (-4.82 %) transistors. These and the figures of
+  the next two items are single runs of the converter decks outside sign-off
+  on the design of commit e93ebd5, with the squarer and the feedback mirror
+  extracted.
 - The error moves with the phase of chop_clk against the input. With the 16 MHz,
   20 uA input delayed by a quarter, a half and three quarters of its period the
-  error reads -4.08, -4.53 and -3.75 % at tt (-3.03 % at the benches' phase), and
-  -6.07, -5.98 and -5.25 % at ff_hot. At 5 uA and tt eight phases an eighth of a
-  period apart read -2.71 to -7.15 %. err_16m_20u and err_16m_5u therefore fail
-  at tt at some phases.
+  error reads -3.99, -4.49 and -3.66 % at tt (-2.92 % at the benches' phase), and
+  -5.98, -6.02 and -5.15 % at ff_hot (-4.47 %). At 5 uA and tt eight phases an
+  eighth of a period apart read -2.72 to -7.15 %. err_16m_20u and err_16m_5u
+  therefore fail at tt at some phases.
 - The error rows hold for sine inputs. 4 MHz pulse trains of 20 uA peak and
-  crest factor 2, the loop's own limit sqrt(2 r), read -7.08 % at tt (alternating
-  pulses T/8 wide at half height) and -7.87 % at tt, -8.44 % at ff_hot and
-  -10.81 % at ss_hot (a one-sided train, +20 uA for a fifth of the period and
+  crest factor 2, the loop's own limit sqrt(2 r), read -6.99 % at tt (alternating
+  pulses T/8 wide at half height) and -7.85 % at tt, -8.44 % at ff_hot and
+  -10.69 % at ss_hot (a one-sided train, +20 uA for a fifth of the period and
   -5 uA for the rest), each the mean over 34 to 40 us. The model's -0.49 % at
   crest factor 2 in the records is the model's alone.
 - Beyond the crest-factor limit the input clips, and the overload copy of its
   pin clamp raises IB until I0 carries the peak, so a pulse train of crest
-  factor 3 reads -32.8 % at tt (-48.7 % before), low but not collapsed.
+  factor 3 reads -29.5 % at tt, low but not collapsed.
 - The input's 2*I0 return at sb is not cascoded and moves by 0.8 to 1.2 % of X
   between the X peaks.
-- At tt the 16 MHz error is -3.05 %. About 1 point of it is the 80 fF on each
+- At tt the 16 MHz error is -2.92 %. About 1 point of it is the 80 fF on each
   chopped unit node of the feedback mirror, which the pair exchange moves
   between ga, gb and os.
 - At ss_hot the 4 MHz ripple is largest, because vf itself still carries the
@@ -418,9 +414,9 @@ Known limits
 - The loop's law residue after Ic reaches 1.85 % at ss_cold against 1.7 % in the
   squarer before the gate level hold, and 2.78 % at 20 uA at ss_hot with it; one
   Ic does not cover cold and hot corners alike.
-- The model agrees with the converter within 1.5 % at tt and ss_cold, and is
-  not compared at ff_hot, where the sign-off run lost its rotation token. At ss_hot it reads 3.6 % above the converter, because it has no term for the
-  IB units leaving saturation at the X peaks.
+- The model agrees with the converter within 1.4 % at tt and ss_cold and within
+  2.0 % at ff_hot. At ss_hot it reads 3.4 % above the converter, because it has
+  no term for the IB units leaving saturation at the X peaks.
 - Until err_16m_20u_tt is met, the G-copy fault is caught by the output ratio
   alone, which the bench ``gratio`` reads from the model bench's block runs.
 - The converter benches need a 3 ns step and a charge tolerance of 0.1 fC. With

@@ -29,7 +29,7 @@ and every converter bench simulates both from their extraction.
 
 ## Results
 
-Figures come from one whole `signoff run`, the CI run of commit a06dc9d. The
+Figures come from one whole `signoff run`, the CI run of commit e93ebd5. The
 squarer and the feedback mirror are simulated from their extracted layouts, and
 every other leaf from its schematic with estimated wire loads. Every converter
 bench keeps chop_clk at exactly 2 MHz with its edges at one phase of the input,
@@ -38,28 +38,29 @@ so the figures hold for the benches' phase only (see below).
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| err_16m_20u_tt | -3.05 % | | | | within 2 % at tt | unmet |
-| err_16m_20u | -3.05 % | -1.61 % | -6.37 % | fails, see below | within 4 % | unmet at ss_hot and ff_hot |
-| err_16m_20u_mismatch | -6.11 to -1.71 % (10 samples) | | | | within 4 % | unmet (2 samples) |
-| err_16m_5u | -3.22 % | -2.14 % | -10.15 % | +0.32 % | within 6 % | unmet at ss_hot |
-| flat_24m_vs_4m | -2.66 % | -2.50 % | -15.5 % | -3.27 % | within 5 % | unmet at ss_hot |
-| ripple_4m | 0.41 % | 0.42 % | 0.56 % | 0.41 % | below 2 % | met |
-| settle_20us | -0.23 % | -0.21 % | -1.00 % | -0.22 % | within 2 % | met |
-| startup | -0.30 % | -0.22 % | -0.99 % | -0.18 % | within 2 % | met |
+| err_16m_20u_tt | -2.92 % | | | | within 2 % at tt | unmet |
+| err_16m_20u | -2.92 % | -1.56 % | -6.11 % | -4.47 % | within 4 % | unmet at ss_hot and ff_hot |
+| err_16m_20u_mismatch | -5.98 to -1.55 % (10 samples) | | | | within 4 % | unmet (2 samples) |
+| err_16m_5u | -3.14 % | -2.05 % | -9.44 % | +0.46 % | within 6 % | unmet at ss_hot |
+| flat_24m_vs_4m | -3.20 % | -2.76 % | -13.2 % | -3.72 % | within 5 % | unmet at ss_hot |
+| ripple_4m | 0.41 % | 0.43 % | 0.58 % | 0.46 % | below 2 % | met |
+| settle_20us | -0.05 % | -0.06 % | -0.19 % | -0.05 % | within 2 % | met |
+| startup | -0.26 % | -0.19 % | -0.82 % | -0.23 % | within 2 % | met |
 | loop_overshoot | 0 % | 0 % | 0 % | 0 % | below 5 % | met |
 | squarer_step | 8.37 % | 6.84 % | 6.14 % | 9.71 % | below 10 % | met |
-| test_ratio | 1.987 | 1.989 | 1.970 | 1.957 | 2.00 within 4 % | met |
+| test_ratio | 1.987 | 1.989 | 1.970 | 1.956 | 2.00 within 4 % | met |
 | test_ratio_mismatch | 1.935 to 2.029 (6 samples) | | | | 2.00 within 4 % | met |
-| idd_on | 243.2 uA | | | | below 250 uA at tt | met |
-| idd_off_85c | 2.2 nA | 1.4 nA | 1.4 nA | 4.3 nA | below 1 uA at 85 C | met |
-| model_agreement (model against extracted converter) | +1.47 % | +0.35 % | +3.64 % | not shown | within 2 % | unmet at ss_hot, not shown at ff_hot |
+| idd_on | 245.2 uA | | | | below 250 uA at tt | met |
+| idd_off_85c | 2.3 nA | 1.8 nA | 1.8 nA | 4.4 nA | below 1 uA at 85 C | met |
+| model_agreement (model against extracted converter) | +1.37 % | +0.37 % | +3.36 % | +1.99 % | within 2 % | unmet at ss_hot |
 | seq_bench, seq_reset (RTL in Icarus, around the model) | 0 failures, 0 unknown outputs | | | | 0 | met |
 | seq_drc, seq_antenna (routed sequencer) | 0, 0 | | | | 0 | met |
 | seq_setup, seq_hold (routed, slow and fast Liberty, 5 % derate) | slow 147.9 and 0.375 ns, fast 149.1 and 0.155 ns | | | | 0 or more | met |
 | model_output_ratio (project, block runs of the model bench) | 15.97 | | | | 16 within 2 % | met |
-| err_16m_5u_mismatch (project) | -4.83 to +1.83 % (3 samples) | | | | within 6 % | met |
-| ripple_4m_chop1m_mismatch (project) | 1.06 to 1.21 % (3 samples) | | | | below 2 % | met |
-| crest3_tt (stretch) | -32.8 % | | | | within 5 % | printed |
+| err_16m_5u_mismatch (project) | -4.66 to +2.00 % (3 samples) | | | | within 6 % | met |
+| ripple_4m_chop1m_mismatch (project) | 1.07 to 1.22 % (3 samples) | | | | below 2 % | met |
+| settle_20us_24m (project, row 4 at 24 MHz) | -0.10 % | -0.13 % | -1.32 % | -0.14 % | within 2 % | met |
+| crest3_tt (stretch) | -29.5 % | | | | within 5 % | printed |
 | kowtr_squarer sq_law (extracted, own configuration) | 5.36 % | 7.34 % | 1.89 % | 2.69 % | -0.1 to 9.4 % | met |
 | kowtr_fbmirror fb_unit_ratio (extracted, own configuration) | 16.01 | 16.00 | 15.98 | 16.01 | 16 within 1 % | met |
 
@@ -73,31 +74,28 @@ peaks, which is what the rows unmet there have in common.
 
 These cases fail beyond the table:
 
-- err_16m_20u fails at ff_hot. The run of commit a06dc9d lost the input
-  rotation's token for 250 ns at 11.9 us and read -2.30 %, which is withdrawn.
-  The same deck with the token kept reads -4.58 %. The model bench's converter
-  run is the same deck, so model_agreement is not shown at ff_hot.
 - With chop_clk at exactly 2 MHz and the 16 MHz, 20 uA input delayed by a quarter,
   a half and three quarters of its period against the benches' phase, the error
-  reads -3.03 (the benches' phase), -4.08, -4.53 and -3.75 % at tt, and -4.58,
-  -6.07, -5.98 and -5.25 % at ff_hot. At 5 uA and tt eight phases an eighth of a
-  period apart read from -2.71 to -7.15 %. So err_16m_20u and err_16m_5u fail at
+  reads -2.92 (the benches' phase), -3.99, -4.49 and -3.66 % at tt, and -4.47,
+  -5.98, -6.02 and -5.15 % at ff_hot. At 5 uA and tt eight phases an eighth of a
+  period apart read from -2.72 to -7.15 %. So err_16m_20u and err_16m_5u fail at
   tt at some phases.
-- err_16m_20u reads -5.29 % at 1.71 V and 85 C with typical transistors and
-  -4.97 % with fast ones.
+- err_16m_20u reads -5.11 % at 1.71 V and 85 C with typical transistors and
+  -4.82 % with fast ones.
 - The error rows hold for sine inputs. 4 MHz pulse trains of 20 uA peak and
-  crest factor 2 read -7.08 % at tt (alternating pulses T/8 wide at half height)
-  and -7.87 % at tt, -8.44 % at ff_hot and -10.81 % at ss_hot (a one-sided train,
+  crest factor 2 read -6.99 % at tt (alternating pulses T/8 wide at half height)
+  and -7.85 % at tt, -8.44 % at ff_hot and -10.69 % at ss_hot (a one-sided train,
   +20 uA for a fifth of the period and -5 uA for the rest), each the mean over
   34 to 40 us.
 
 These figures are single runs of the converter decks outside sign-off on the
-design of commit 63e6018, with the squarer and the feedback mirror extracted and
-one rotation token throughout, at a 1 ns step or with the fixture's charge
-tolerance. `signoff/pending` lists
-every unmet row and open
-part with its figure, its attempts and the reason, and CI prints it. Until it is
-empty the verdict is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet
+design of commit e93ebd5, with the squarer and the feedback mirror extracted and
+the converter benches' step and tolerance, each with one rotation token
+throughout.
+
+`signoff/pending` lists every unmet row and open part with its figure, its
+attempts and the reason, and CI prints it. Until it is empty the verdict is
+SIGNOFF OPEN, not SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) has the same figures with their limits, plots and known
 limits, and the model's long records are in `doc/records.rst`.
 
@@ -157,12 +155,12 @@ time, numpy, pytest), and `make test` installs numpy and pytest itself where the
 are missing. The records and the datasheet's plots also need matplotlib, which
 their make targets install.
 
-The whole sign-off run of commit 39b00d5 (the design of commit a06dc9d) took
-224.3 CPU minutes (31.0 minutes on 8 cores, with nothing else on the machine),
-over the 150 CPU minutes that keep CI inside 120 minutes on a 2-core machine, and
-is listed in `signoff/pending` as ci_time. The run of commit 9b5b501 took 161.3.
-One `rms16` run of commit a06dc9d alone takes 172 CPU seconds against 151 for the
-design of commit 5e9867a. `.ci/run` prints the figure of every run. The
+The whole sign-off run of commit e93ebd5 took 315.6 CPU minutes (47.5 minutes
+on 8 cores, the first few beside four single bench runs), over the 150 CPU
+minutes that keep CI inside 120 minutes on a 2-core machine, and is listed in
+`signoff/pending` as ci_time. The run of commit 39b00d5 took 224.3; the rise
+comes from the converter benches' charge tolerance and the new `settle24` bench.
+`.ci/run` prints the figure of every run. The
 converter benches use KLU, a 3 ns step with a charge tolerance of 0.1 fC and
 windows no longer than their rows need, the ripple benches start with vf held at
 a replica's level and stop at 17 and 20 us, and test mode runs at a 10 ns step.
