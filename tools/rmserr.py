@@ -166,11 +166,9 @@ def check_rotation(path, names):
     if not top > 0:
         raise MeasureError(f"{path}: the rotation select lines never rise")
     count = (levels > top / 2).sum(axis=1)
-    wrong = count != 1
-    starts = np.flatnonzero(wrong & ~np.concatenate(([False], wrong[:-1])))
-    for start in starts:
-        rest = np.flatnonzero(~wrong[start:])
-        end = time[start + rest[0]] if rest.size else time[-1]
+    edges = np.diff(np.concatenate(([0], (count != 1).astype(int), [0])))
+    for start, stop in zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)):
+        end = time[min(stop, time.size - 1)]
         if end - time[start] > ROTATION_GAP:
             raise MeasureError(
                 f"{path}: the input rotation held {count[start]} select lines high for "
